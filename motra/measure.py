@@ -1,0 +1,349 @@
+"""Measurements of the MOTRA benches: codes, residue, gain, spectra, power."""
+
+import math
+from numbers import Integral
+
+import numpy as np
+
+FULL_SCALE = 1.0
+STEP = 0.125
+GAIN = 4.0
+THRESHOLDS = STEP * np.array([-2.5, -1.5, -0.5, 0.5, 1.5, 2.5])
+CODE_MIN, CODE_MAX = -3, 3
+
+
+# Input checks
+
+def _vector(name, values, minimum=1):
+    if values is None:
+        raise ValueError(f"{name}: missing")
+    if isinstance(values, (str, bytes)):
+        raise ValueError(f"{name}: expected numbers, got text")
+    try:
+        array = np.atleast_1d(np.asarray(values, dtype=float))
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name}: expected a 1-D record, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name}: {array.size} samples, need at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: non-finite samples")
+    return array
+
+
+def _scalar(name, value, positive=False):
+    if isinstance(value, (str, bytes, bool)) or value is None:
+        raise ValueError(f"{name}: expected a number, got {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: expected a number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name}: not finite")
+    if positive and number <= 0:
+        raise ValueError(f"{name}: must be positive, got {number}")
+    return number
+
+
+def _count(name, value, minimum=1):
+    if isinstance(value, bool) or not isinstance(value, Integral):
+        raise ValueError(f"{name}: expected an integer, got {value!r}")
+    if value < minimum:
+        raise ValueError(f"{name}: must be at least {minimum}, got {value}")
+    return int(value)
+
+
+def _integers(name, values, low, high):
+    array = _vector(name, values)
+    if np.any(array != np.round(array)):
+        raise ValueError(f"{name}: non-integer values")
+    if np.any(array < low) or np.any(array > high):
+        raise ValueError(f"{name}: values outside {low}..{high}")
+    return array.astype(np.int64)
+
+
+def _codes(name, values):
+    return _integers(name, values, CODE_MIN, CODE_MAX)
+
+
+def _same_length(**arrays):
+    lengths = {name: array.size for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError(f"unequal record lengths: {lengths}")
+
+
+# Sub-ADC code and residue
+
+def ideal_code(vid):
+    vid = _vector("vid", vid)
+    return np.sum(vid[:, None] > THRESHOLDS, axis=1) - 3
+
+
+def code_errors(codes, vid):
+    codes = _codes("codes", codes)
+    vid = _vector("vid", vid)
+    _same_length(codes=codes, vid=vid)
+    return int(np.max(np.abs(codes - ideal_code(vid))))
+
+
+def residue_errors(residue, codes, vid, gain=GAIN, step=STEP):
+    residue = _vector("residue", residue)
+    codes = _codes("codes", codes)
+    vid = _vector("vid", vid)
+    gain = _scalar("gain", gain, positive=True)
+    step = _scalar("step", step, positive=True)
+    _same_length(residue=residue, codes=codes, vid=vid)
+
+    error_pct = np.abs(residue - gain * (vid - codes * step)) / FULL_SCALE * 100
+    by_code = {int(d): float(error_pct[codes == d].max()) for d in np.unique(codes)}
+    return {"worst_pct_fs": float(error_pct.max()), "by_code": by_code}
+
+
+# Residue gain
+
+def fit_gain(vid, residue, codes=None, window=STEP):
+    vid = _vector("vid", vid)
+    residue = _vector("residue", residue)
+    window = _scalar("window", window, positive=True)
+    _same_length(vid=vid, residue=residue)
+
+    chosen = np.abs(vid) <= window
+    if codes is not None:
+        codes = _codes("codes", codes)
+        _same_length(vid=vid, codes=codes)
+        chosen &= codes == 0
+    x, y = vid[chosen], residue[chosen]
+    if x.size < 3 or np.ptp(x) == 0:
+        raise ValueError(f"fit_gain: {x.size} points in the window, need 3 with a spread")
+
+    dx = x - x.mean()
+    return float(np.sum(dx * (y - y.mean())) / np.sum(dx * dx))
+
+
+def chord_gain(vid, res0, res1, step=STEP):
+    vid = _vector("vid", vid)
+    res0 = _vector("res0", res0)
+    res1 = _vector("res1", res1)
+    step = _scalar("step", step, positive=True)
+    _same_length(vid=vid, res0=res0, res1=res1)
+
+    # Outside 0..step one of the two forced codes drives the residue past
+    # its range, so such a chord measures clipping rather than gain.
+    if np.any(vid < 0) or np.any(vid > step):
+        raise ValueError(f"chord_gain: inputs must lie within 0..{step} V")
+    return float(np.mean((res0 - res1) / step))
+
+
+# Tester quantizer
+
+def tester_quantize(v, bits=10, full_scale=FULL_SCALE):
+    v = _vector("v", v)
+    bits = _count("bits", bits)
+    full_scale = _scalar("full_scale", full_scale, positive=True)
+
+    lsb = full_scale / 2**bits
+    words = np.floor((v + full_scale / 2) / lsb)
+    return np.clip(words, 0, 2**bits - 1).astype(np.int64)
+
+
+def tester_volts(words, bits=10, full_scale=FULL_SCALE):
+    bits = _count("bits", bits)
+    words = _integers("words", words, 0, 2**bits - 1)
+    full_scale = _scalar("full_scale", full_scale, positive=True)
+
+    lsb = full_scale / 2**bits
+    return -full_scale / 2 + (words + 0.5) * lsb
+
+
+# Coherent spectrum
+
+def _bin_power(samples, cycles):
+    samples = _vector("samples", samples, minimum=16)
+    cycles = _count("cycles", cycles)
+    n = samples.size
+    if cycles >= n / 2 or math.gcd(cycles, n) != 1:
+        raise ValueError(f"{cycles} cycles in {n} samples is not a coherent record")
+
+    power = 2 * np.abs(np.fft.rfft(samples) / n) ** 2
+    if n % 2 == 0:
+        power[-1] /= 2
+    if power[cycles] == 0 or np.argmax(power[1:]) + 1 != cycles:
+        raise ValueError(f"the largest tone is not in bin {cycles}")
+    return power, n
+
+
+def _folded(index, n):
+    index %= n
+    return min(index, n - index)
+
+
+def thd_db(samples, cycles):
+    power, n = _bin_power(samples, cycles)
+
+    # Harmonics folding onto one bin share its power, so each bin counts once.
+    bins = {_folded(k * cycles, n) for k in range(2, 10)}
+    harmonics = sum(power[b] for b in bins)
+    if harmonics == 0:
+        raise ValueError("no harmonic power: THD is unbounded")
+    return float(10 * np.log10(power[cycles] / harmonics))
+
+
+def fundamental_amplitude(samples, cycles):
+    power, _ = _bin_power(samples, cycles)
+    return float(np.sqrt(2 * power[cycles]))
+
+
+# Sampler delay and ideal input
+
+def group_delay(freq, phase_rad, f0):
+    freq = _vector("freq", freq, minimum=3)
+    phase = _vector("phase_rad", phase_rad, minimum=3)
+    f0 = _scalar("f0", f0)
+    _same_length(freq=freq, phase_rad=phase)
+
+    if np.all(np.diff(freq) < 0):
+        freq, phase = freq[::-1], phase[::-1]
+    if not np.all(np.diff(freq) > 0):
+        raise ValueError("freq: sweep is not monotonic")
+    if not freq[0] <= f0 <= freq[-1]:
+        raise ValueError(f"f0 = {f0} Hz lies outside the sweep {freq[0]}..{freq[-1]} Hz")
+
+    delay = -np.gradient(np.unwrap(phase), 2 * np.pi * freq)
+    return float(np.interp(f0, freq, delay))
+
+
+def ideal_samples(t_edges, source, delay):
+    if not callable(source):
+        raise ValueError("source: expected a function of time")
+    t_edges = _vector("t_edges", t_edges)
+    delay = _scalar("delay", delay)
+    return _vector("source values", [source(t - delay) for t in t_edges])
+
+
+# Gain trim
+
+def trim_search(gain_of_code, bits=5, target=GAIN):
+    if not callable(gain_of_code):
+        raise ValueError("gain_of_code: expected a function of the trim code")
+    bits = _count("bits", bits)
+    target = _scalar("target", target, positive=True)
+    top = 2**bits - 1
+    gains = {}
+
+    def gain(code):
+        if code not in gains:
+            gains[code] = _scalar(f"gain at code {code}", gain_of_code(code))
+        return gains[code]
+
+    # successive approximation: largest code whose gain stays at or below target
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if gain(trial) <= target:
+            code = trial
+
+    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c <= top]
+    best = min(candidates, key=lambda c: abs(gain(c) - target))
+    return best, gain(best)
+
+
+def trim_figures(gains, target=GAIN):
+    gains = _vector("gains", gains, minimum=2)
+    target = _scalar("target", target, positive=True)
+    if np.any(gains <= 0):
+        raise ValueError("gains: must be positive")
+
+    steps_pct = np.abs(gains[1:] / gains[:-1] - 1) * 100
+    below_pct = (target - gains[0]) / target * 100
+    above_pct = (gains[-1] - target) / target * 100
+    best = int(np.argmin(np.abs(gains - target)))
+    return {
+        "step_max_pct": float(steps_pct.max()),
+        "range_margin_pct": float(min(below_pct, above_pct)),
+        "best_code": best,
+        "gain_trimmed": float(gains[best]),
+    }
+
+
+# Power
+
+def power_mw(time, voltage, current):
+    """Average power a source delivers, in mW.
+
+    ngspice reports a source's current flowing into its positive terminal,
+    which is negative while it delivers; negate it before the call.
+    """
+    time = _vector("time", time, minimum=2)
+    voltage = _vector("voltage", voltage)
+    current = _vector("current", current)
+    _same_length(time=time, voltage=voltage, current=current)
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise ValueError("time: must rise over the record")
+
+    power = voltage * current
+    energy = np.sum(np.diff(time) * (power[1:] + power[:-1]) / 2)
+    return float(energy / (time[-1] - time[0]) * 1e3)
+
+
+def total_power_mw(sources):
+    if sources is None or isinstance(sources, (str, bytes)):
+        raise ValueError("sources: expected a list of (time, voltage, current)")
+    sources = list(sources)
+    if not sources:
+        raise ValueError("sources: empty")
+
+    total = 0.0
+    for index, source in enumerate(sources):
+        if len(source) != 3:
+            raise ValueError(f"source {index}: expected (time, voltage, current)")
+        total += max(power_mw(*source), 0.0)
+    return total
+
+
+# ngspice wrdata files
+
+def read_wrdata(path, columns):
+    """Vectors of an ngspice wrdata file, keyed 'time' and the given names.
+
+    A complex vector takes three columns in wrdata, so AC runs must write
+    real vectors such as mag() and ph().
+    """
+    if columns is None or isinstance(columns, (str, bytes)):
+        raise ValueError("columns: expected a list of vector names")
+    names = list(columns)
+    if not names or len(set(names)) != len(names) or "time" in names:
+        raise ValueError(f"columns: need distinct names other than 'time', got {names}")
+    width = 2 * len(names)
+
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.readlines()
+    except (OSError, TypeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read: {error}") from None
+
+    rows = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise ValueError(f"{path}:{number}: {len(fields)} columns, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field") from None
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite values")
+    time = table[:, 0]
+    if np.any(table[:, 0::2] != time[:, None]):
+        raise ValueError(f"{path}: the time columns disagree")
+
+    data = {"time": time}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
