@@ -26,9 +26,11 @@ the specification stands in signoff/pending with its reason.
 | Figure | Specification | Value | Source and run |
 |---|---|---|---|
 | Whole stage, code and residue error | 1 LSB, 2 % FS | not measured | no stage bench yet |
-| Residue at vid 0.1 V, D = 0, trim 16, tt | 0.40 V | 0.13 V | schematic, `make residue` |
+| Residue at vid 0.1 V, D = 0, trim 16, tt | 0.40 V | 0.28 V (cycle 4), 0.20 V (cycle 3) | schematic, `make residue` |
 | Clock generator power with estimated loads, tt | part of 1.2 mW | 0.28 mW | schematic, benches/clkgen_block.sp |
-| Residue path supply current, tt | part of 1.2 mW | 0.20 mA (0.36 mW) | schematic, `make residue` |
+| Residue path VDD current, tt | part of 1.2 mW | 0.22 mA (0.40 mW) | schematic, `make residue` |
+| Sampling gate on-resistance, ss_cold, 0.6 to 1.3 V | settles in s | 89 to 95 ohm | schematic, benches/switches.sp |
+| Top-plate reset on-resistance, ss_cold | settles in se | 41 to 46 ohm | schematic, benches/switches.sp |
 
 ## Use
 
