@@ -15,8 +15,9 @@ Xtrim_inv_p4 TRIMB4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 Xtrim_inv_n4 TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias replicas
-* Diode-connected copies of the MOSCAPs put the sampled overdrive at about
-* 0.3 V (nMOS) and 0.15 V (pMOS) over threshold, tracking it over process and temperature.
+* Diode-connected copies of the MOSCAPs set the gate reset levels and track
+* threshold over process and temperature. At tt they give VBN 1.05 V and VBP
+* 0.72 V, which put OUT near VCMO in the residue-path run.
 XRbn VDD VBN VSS sky130_fd_pr__res_high_po_0p35 l=25
 * same length as the nMOSCAP
 Xreplica_n VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
