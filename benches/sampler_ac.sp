@@ -1,7 +1,7 @@
 sampler group delay in track
 
-.param vbn = {vdd < 1.7 ? 0.74 : (vdd > 1.9 ? 0.60 : 0.69)}
-.param vbp = {vdd < 1.7 ? 0.40 : (vdd > 1.9 ? 1.00 : 0.67)}
+.param vbn = {vdd < 1.7 ? 0.72 : (vdd > 1.9 ? 0.66 : 0.69)}
+.param vbp = {vdd < 1.7 ? 0.24 : (vdd > 1.9 ? 0.30 : 0.26)}
 * boosted gate overdrive in track, as the bootstrap holds it with this load
 .param vboost = {0.83 * vdd}
 
@@ -33,10 +33,6 @@ egp xsampler.gateP boostp VINP 0 1
 vgp boostp 0 {vboost}
 egn xsampler.gateN boostn VINN 0 1
 vgn boostn 0 {vboost}
-egbn xsampler.gateBN boostbn VBN 0 1
-vgbn boostbn 0 {vboost}
-egbp xsampler.gateBP boostbp VBP 0 1
-vgbp boostbp 0 {vboost}
 
 xsampler VINP VINN BPP0 BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPP7 BPN0 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6 BPN7
 + XNP XPP XNN XPN VBN VBP s sb se seb VDD 0 motra_sampler

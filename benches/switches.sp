@@ -48,7 +48,7 @@ vph phs 0 pulse(0 {vdd} 1n 0.1n 0.1n 12.4n 25n)
 vphb phbs 0 pulse({vdd} 0 1n 0.1n 0.1n 12.4n 25n)
 rph phs ph 50
 rphb phbs phb 50
-xboot bin bg ph phb VDD 0 motra_bootstrap
+xboot bin bg ph phb VDD 0 0 motra_bootstrap
 cload1 bg 0 60f
 cload2 bg bin 40f
 

@@ -3,12 +3,9 @@
 .subckt motra_sampler VINP VINN BPP0 BPP1 BPP2 BPP3 BPP4 BPP5 BPP6 BPP7 BPN0 BPN1 BPN2 BPN3 BPN4 BPN5 BPN6 BPN7 XNP XPP XNN XPN VBN VBP s sb se seb VDD VSS
 
 * gate drivers
-XbootP VINP gateP s sb VDD VSS motra_bootstrap
-XbootN VINN gateN s sb VDD VSS motra_bootstrap
-* Top-plate switches are bootstrapped too: a plain nMOS at VBN has about 0.15 V
-* of overdrive at ss_cold and would need some 200 um for 100 ohm.
-XbootBN VBN gateBN se seb VDD VSS motra_bootstrap
-XbootBP VBP gateBP se seb VDD VSS motra_bootstrap
+XbootP VINP gateP s sb VDD VSS VSS motra_bootstrap
+XbootN VINN gateN s sb VDD VSS VSS motra_bootstrap
+
 
 * P side input gates
 * widths follow unit capacitance: 11 um (about 80 ohm) for the 18 cu unit 6,
@@ -50,11 +47,14 @@ XMpN6 BPN6 sb VINN VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22
 XMnN7 BPN7 gateN VINN VSS sky130_fd_pr__nfet_01v8 w=7.1 l=0.15 ad=2.059 as=2.059 pd=14.78 ps=14.78
 XMpN7 BPN7 sb VINN VDD sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 ad=2.059 as=2.059 pd=14.78 ps=14.78
 
-* top-plate reset, 24 um for about 40 ohm into 1.2 pF
-XMresetNP XNP gateBN VBN VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMresetNN XNN gateBN VBN VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMresetPP XPP gateBP VBP VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMresetPN XPN gateBP VBP VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* top-plate reset
+* VBN and VBP sit near 0.7 V and 0.3 V, low enough for a plain nMOS on se: at
+* ss_cold 24 um keeps about 100 ohm. A bootstrap here would draw its boost
+* capacitor's bottom-plate charge from the replicas every cycle.
+XMresetNP XNP se VBN VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMresetNN XNN se VBN VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMresetPP XPP se VBP VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMresetPN XPN se VBP VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * wire estimate
 CwireINP VINP VSS 20f

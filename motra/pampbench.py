@@ -1,0 +1,161 @@
+"""pamp bench: the residue path at the mid-scale forced code, trim search and amplifier figures.
+
+Run by signoff as a command bench; prints 'name = value' lines.
+"""
+
+import sys
+
+import numpy as np
+
+from . import measure, residue
+from .ngspice import Session, SimulationError
+
+CIRCUIT = "benches/residue_path.cir"
+SETTLE = [0.0, 0.0, 0.0]
+GAIN_INPUTS = [-0.1, 0.1]
+# Gate, channel and Cdeg nodes of side P, which drives OUTN
+PROBES = {
+    "gate_n": "xpamp.gnp", "gate_p": "xpamp.gpp", "top_n": "xnp", "top_p": "xpp",
+    "gate_nn": "xpamp.gnn", "gate_pn": "xpamp.gpn", "top_nn": "xnn", "top_pn": "xpn",
+    "cdeg_n": "xpamp.cdnp", "cdeg_p": "xpamp.cdpp", "outp": "outp", "outn": "outn",
+    "vbn": "vbn", "vbp": "vbp", "a": "a",
+}
+
+
+class ResiduePath:
+    def __init__(self, session, fcode=3, tclk=residue.CLOCK):
+        self.session = session
+        self.fcode = fcode
+        self.tclk = tclk
+        self.first_sample = 12.5e-9
+        self.levels = None
+        self.runs = 0
+
+    def bias_levels(self):
+        """VBN and VBP from an operating point, for the top plates' start."""
+        if self.levels is None:
+            body = self._circuit([0.0], 0)[0] + "\n.control\nop\nprint v(vbn) v(vbp)\n.endc"
+            log = self.session.run("pamp_op", body)
+            values = {}
+            for line in log.read_text().splitlines():
+                fields = line.replace("=", " ").split()
+                if len(fields) == 2 and fields[0] in ("v(vbn)", "v(vbp)"):
+                    values[fields[0]] = float(fields[1])
+            if len(values) != 2:
+                raise SimulationError("pamp_op: VBN and VBP not printed")
+            self.levels = (values["v(vbn)"], values["v(vbp)"])
+        return self.levels
+
+    def _circuit(self, inputs, code):
+        s = self.session
+        points = residue.staircase(self.first_sample, inputs, 4 * self.tclk)
+        vcm = s.params["vcm"]
+        lines = [f".param tclk={self.tclk:.6e}",
+                 f"Vinp inp_src 0 {residue.pwl([(t, vcm + v / 2) for t, v in points])}",
+                 f"Vinn inn_src 0 {residue.pwl([(t, vcm - v / 2) for t, v in points])}"]
+        for bit in range(5):
+            lines.append(f"Vt{bit} t{bit} 0 {s.vdd if code >> bit & 1 else 0}")
+        for unit in range(1, 7):
+            lines.append(f"Vf{unit} f{unit} 0 {s.vdd if unit <= self.fcode else 0}")
+        lines.append(f".include {s.root / CIRCUIT}")
+        return "\n".join(lines), points
+
+    def run(self, name, inputs, code, probes=()):
+        """Residues for INPUTS at trim CODE; retimes the input once if it steps too near a sample."""
+        for attempt in range(2):
+            vbn, vbp = self.bias_levels()
+            circuit, points = self._circuit(inputs, code)
+            stop = self.first_sample + len(inputs) * 4 * self.tclk + 4e-9
+            nodes = ["se", "d", "loadp", "loadn"] + [PROBES[p] for p in probes]
+            ic = " ".join([f"v(xnp)={vbn:.4f} v(xnn)={vbn:.4f} v(xpp)={vbp:.4f} v(xpn)={vbp:.4f}"]
+                          + [f"v(xpamp.{g})={lvl:.4f}" for g, lvl in
+                             (("gnp", vbn), ("gnn", vbn), ("gpp", vbp), ("gpn", vbp))]
+                          + [f"v(xpamp.{c})={lvl}" for c, lvl in
+                             (("cdnp", self.session.vdd), ("cdnn", self.session.vdd), ("cdpp", 0), ("cdpn", 0))])
+            body = (f"{circuit}\n.ic {ic}\n.option method=trap klu bypass=1\n.tran 1n {stop:.4e}\n"
+                    f".control\nrun\nwrdata {name}.txt " + " ".join(f"v({n})" for n in nodes) + "\n.endc")
+            self.session.run(name, body)
+            self.runs += 1
+            data = measure.read_wrdata(self.session.folder / f"{name}.txt", nodes)
+            instants, values = residue.conversions(data["time"], data["se"], data["d"],
+                                                   data["loadp"] - data["loadn"], self.session.vdd)
+            try:
+                held = [residue.held_value(points, t) for t in instants]
+            except ValueError:
+                self.first_sample = float(instants[0])
+                continue
+            if len(instants) < len(inputs):
+                raise SimulationError(f"{name}: {len(instants)} conversions for {len(inputs)} inputs")
+            return np.array(held[:len(inputs)]), values[:len(inputs)], data
+        raise SimulationError(f"{name}: the input still steps near a sampling instant")
+
+    def gain(self, code, name=None, probes=()):
+        inputs = SETTLE + GAIN_INPUTS
+        held, values, data = self.run(name or f"gain_{code}", inputs, code, probes)
+        settle = residue.settle_error(values[:len(SETTLE)])
+        if settle > residue.SETTLE_LIMIT:
+            raise SimulationError(f"code {code}: zero-input conversions still differ by {settle * 1e3:.2f} mV")
+        chosen = slice(len(SETTLE) - 1, None)
+        return measure.fit_gain(held[chosen], values[chosen]), settle, data
+
+
+def main():
+    try:
+        session = Session()
+        path = ResiduePath(session)
+        gains = {}
+
+        def gain_of(code):
+            gains[code] = path.gain(code)[0]
+            return gains[code]
+
+        code, gain = measure.trim_search(gain_of)
+        print(f"trim_code = {code}")
+        print(f"gain_trimmed = {gain:.5f}")
+        for c in sorted(gains):
+            print(f"gain_code_{c} = {gains[c]:.5f}")
+
+        # figures at the trim code, side P
+        _, settle, data = path.gain(code, "figures", probes=list(PROBES))
+        print(f"settle_mv = {settle * 1e3:.5f}")
+        ends = residue.edges(data["time"], data["a"], session.vdd / 2)
+        starts = residue.edges(data["time"], data["a"], session.vdd / 2, falling=False)
+        end = ends[-1]
+        start = starts[starts < end][-1]
+        before = start - 0.3e-9
+        at = lambda name, t: float(residue.sample(data["time"], data[PROBES[name]], [t])[0])
+        n_in = at("gate_n", before) - at("gate_nn", before)
+        p_in = at("gate_p", before) - at("gate_pn", before)
+        n_out = at("gate_n", end) - at("gate_nn", end)
+        p_out = at("gate_p", end) - at("gate_pn", end)
+        print(f"gate_ratio_n = {n_out / n_in:.4f}")
+        print(f"gate_ratio_p = {p_out / p_in:.4f}")
+        print(f"out_cm_v = {(at('outp', end) + at('outn', end)) / 2:.4f}")
+        print(f"cdeg_sag_n_mv = {(session.vdd - at('cdeg_n', end)) * 1e3:.2f}")
+        print(f"cdeg_rise_p_mv = {at('cdeg_p', end) * 1e3:.2f}")
+        window = (data["time"] > start) & (data["time"] < end + 0.3e-9)
+        print(f"gate_n_peak_v = {float(np.max(data[PROBES['gate_n']][window])):.4f}")
+        print(f"gate_p_low_v = {float(np.min(data[PROBES['gate_p']][window])):.4f}")
+        print(f"vbn_v = {at('vbn', before):.4f}")
+        print(f"vbp_v = {at('vbp', before):.4f}")
+
+        # carry-over: the same input after a -0.5 V and a +0.5 V residue
+        _, low, _ = path.run("carry_low", SETTLE + [-0.125, 0.05], code)
+        _, high, _ = path.run("carry_high", SETTLE + [0.125, 0.05], code)
+        print(f"carry_over_mv = {(high[-1] - low[-1]) * 1e3:.4f}")
+
+        # a 0.5 ns shorter a: the clock runs 0.5 ns a quarter faster
+        short = ResiduePath(session, tclk=residue.CLOCK - 0.5e-9)
+        short.levels = path.levels
+        short_gain = short.gain(code, "short_a")[0]
+        print(f"gain_change_short_a_pct = {(short_gain / gain - 1) * 100:.3f}")
+        print(f"runs = {path.runs + short.runs}")
+        print(f"cpu_s = {session.cpu_seconds:.1f}")
+    except (SimulationError, ValueError) as error:
+        print(f"pamp bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
