@@ -36,7 +36,7 @@ class Session:
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ.get("SIGNOFF_TEMP", "27"))
         self.params = {key[len("SIGNOFF_"):].lower(): float(value) for key, value in environ.items()
-                       if key[len("SIGNOFF_"):].lower() in ("vcm", "vcmo", "vrdp", "vrdn", "vrefp", "vrefn")}
+                       if key.startswith("SIGNOFF_") and key[len("SIGNOFF_"):].lower() in ("vcm", "vcmo", "vrdp", "vrdn", "vrefp", "vrefn")}
         if "vcm" not in self.params:
             raise SimulationError("SIGNOFF_VCM unset")
         self.root = Path.cwd()

@@ -23,10 +23,11 @@ PROBES = {
 
 
 class ResiduePath:
-    def __init__(self, session, fcode=3, tclk=residue.CLOCK):
+    def __init__(self, session, fcode=3, tclk=residue.CLOCK, temp=None):
         self.session = session
         self.fcode = fcode
         self.tclk = tclk
+        self.temp = temp
         self.first_sample = 12.5e-9
         self.levels = None
         self.runs = 0
@@ -35,7 +36,7 @@ class ResiduePath:
         """VBN and VBP from an operating point, for the top plates' start."""
         if self.levels is None:
             body = self._circuit([0.0], 0)[0] + "\n.control\nop\nprint v(vbn) v(vbp)\n.endc"
-            log = self.session.run("pamp_op", body)
+            log = self.session.run(f"op_{self.fcode}_{self.temp}", body)
             values = {}
             for line in log.read_text().splitlines():
                 fields = line.replace("=", " ").split()
@@ -50,7 +51,7 @@ class ResiduePath:
         s = self.session
         points = residue.staircase(self.first_sample, inputs, 4 * self.tclk)
         vcm = s.params["vcm"]
-        lines = [f".param tclk={self.tclk:.6e}",
+        lines = [f".param tclk={self.tclk:.6e}"] + ([f".temp {self.temp:g}"] if self.temp is not None else []) + [
                  f"Vinp inp_src 0 {residue.pwl([(t, vcm + v / 2) for t, v in points])}",
                  f"Vinn inn_src 0 {residue.pwl([(t, vcm - v / 2) for t, v in points])}"]
         for bit in range(5):
@@ -99,17 +100,23 @@ class ResiduePath:
         return measure.fit_gain(held[chosen], values[chosen]), settle, data
 
 
+def search(path):
+    """Trim code closest to a gain of 4.00 at the path's corner, its gain, and every gain run."""
+    gains = {}
+
+    def gain_of(code):
+        gains[code] = path.gain(code, f"gain_{code}_{path.temp}")[0]
+        return gains[code]
+
+    code, gain = measure.trim_search(gain_of)
+    return code, gain, gains
+
+
 def main():
     try:
         session = Session()
         path = ResiduePath(session)
-        gains = {}
-
-        def gain_of(code):
-            gains[code] = path.gain(code)[0]
-            return gains[code]
-
-        code, gain = measure.trim_search(gain_of)
+        code, gain, gains = search(path)
         print(f"trim_code = {code}")
         print(f"gain_trimmed = {gain:.5f}")
         for c in sorted(gains):

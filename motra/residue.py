@@ -76,6 +76,7 @@ def staircase(first_sample, values, period=CONVERSION):
     """PWL points holding values[k] over the sample at first_sample + k * period."""
     values = _vector("values", values)
     first_sample = _scalar("first_sample", first_sample, positive=True)
+    period = _scalar("period", period, positive=True)
     points = [(0.0, values[0])]
     for k in range(1, values.size):
         edge = first_sample + (k - 1) * period + STEP_AFTER_SAMPLE
@@ -85,6 +86,7 @@ def staircase(first_sample, values, period=CONVERSION):
 
 def held_value(points, instant):
     """The staircase's value at a sampling instant; fails near a step."""
+    instant = _scalar("instant", instant)
     times = np.array([p[0] for p in points])
     values = np.array([p[1] for p in points])
     steps = times[1::2] if times.size > 1 else np.array([])
@@ -94,4 +96,8 @@ def held_value(points, instant):
 
 
 def pwl(points):
+    if points is None or len(points) == 0:
+        raise ValueError("pwl: no points")
+    _vector("pwl times", [p[0] for p in points])
+    _vector("pwl values", [p[1] for p in points])
     return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"

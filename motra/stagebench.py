@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure, residue
 from .ngspice import Session, SimulationError
-from .pampbench import ResiduePath
+from .pampbench import ResiduePath, search
 
 CIRCUIT = "benches/stage.cir"
 SAMPLER_AC = "benches/sampler_ac.sp"
@@ -62,7 +62,7 @@ def main():
     try:
         session = Session()
         path = ResiduePath(session)
-        code, gain = measure.trim_search(lambda c: path.gain(c)[0])
+        code, gain, _ = search(path)
         print(f"trim_code = {code}")
         print(f"gain_at_code = {gain:.5f}")
         delay = group_delay(session)
