@@ -11,7 +11,10 @@ from . import measure, residue
 from .ngspice import Session, SimulationError
 
 CIRCUIT = "benches/residue_path.cir"
-SETTLE = [0.0, 0.0, 0.0]
+# The clock edges set the integration window, so the step is capped to time them well.
+TMAX = "50p"
+# The bias nodes settle from their start within about six conversions.
+SETTLE = [0.0] * 6
 GAIN_INPUTS = [-0.1, 0.1]
 # Gate, channel and Cdeg nodes of side P, which drives OUTN
 PROBES = {
@@ -73,7 +76,7 @@ class ResiduePath:
                              (("gnp", vbn), ("gnn", vbn), ("gpp", vbp), ("gpn", vbp))]
                           + [f"v(xpamp.{c})={lvl}" for c, lvl in
                              (("cdnp", self.session.vdd), ("cdnn", self.session.vdd), ("cdpp", 0), ("cdpn", 0))])
-            body = (f"{circuit}\n.ic {ic}\n.option method=trap klu bypass=1\n.tran 1n {stop:.4e}\n"
+            body = (f"{circuit}\n.ic {ic}\n.option method=trap klu\n.tran 1n {stop:.4e} 0 {TMAX}\n"
                     f".control\nrun\nwrdata {name}.txt " + " ".join(f"v({n})" for n in nodes) + "\n.endc")
             self.session.run(name, body)
             self.runs += 1
@@ -90,10 +93,22 @@ class ResiduePath:
             return np.array(held[:len(inputs)]), values[:len(inputs)], data
         raise SimulationError(f"{name}: the input still steps near a sampling instant")
 
+    def settle(self, data, count):
+        """Largest change of either output between the last two of the first COUNT conversions.
+
+        Each output is checked alone: a bias drift moves both alike and
+        leaves their difference unchanged.
+        """
+        worst = 0.0
+        for side in ("loadp", "loadn"):
+            _, values = residue.conversions(data["time"], data["se"], data["d"], data[side], self.session.vdd)
+            worst = max(worst, residue.settle_error(values[:count]))
+        return worst
+
     def gain(self, code, name=None, probes=()):
         inputs = SETTLE + GAIN_INPUTS
         held, values, data = self.run(name or f"gain_{code}", inputs, code, probes)
-        settle = residue.settle_error(values[:len(SETTLE)])
+        settle = self.settle(data, len(SETTLE))
         if settle > residue.SETTLE_LIMIT:
             raise SimulationError(f"code {code}: zero-input conversions still differ by {settle * 1e3:.2f} mV")
         chosen = slice(len(SETTLE) - 1, None)

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import measure, residue
 from .ngspice import Session, SimulationError
-from .pampbench import ResiduePath, search
+from .pampbench import TMAX, ResiduePath, search
 
 CIRCUIT = "benches/stage.cir"
 SAMPLER_AC = "benches/sampler_ac.sp"
@@ -18,7 +18,7 @@ SAMPLER_AC = "benches/sampler_ac.sp"
 LEVELS = ("spice/motra_subadc.spice", "spice/motra_stage.spice")
 SAMPLES = 100
 CYCLES = 13
-SETTLE = 3
+SETTLE = 6
 AMPLITUDE = 0.5
 SOURCES = ("vdd", "vrefp", "vrefn", "vrdp", "vrdn", "vcm", "vcmo")
 
@@ -51,7 +51,7 @@ def record(session, code, first_sample, settle=SETTLE, samples=SAMPLES):
     stop = first_sample + (settle + samples + 1) * residue.CONVERSION + 4e-9
     nodes = ["xstage.se", "d", "loadp", "loadn"] + [f"tq{k}" for k in range(1, 7)]
     currents = [f"i({name})" for name in SOURCES]
-    lines += [".option method=trap klu bypass=1", f".tran 1n {stop:.4e}", ".control", "run",
+    lines += [".option method=trap klu", f".tran 1n {stop:.4e} 0 {TMAX}", ".control", "run",
               "wrdata stage.txt " + " ".join(f"v({n})" for n in nodes) + " " + " ".join(currents), ".endc"]
     session.run("stage", "\n".join(lines), minutes=40)
     data = measure.read_wrdata(session.folder / "stage.txt", nodes + currents)
@@ -79,7 +79,10 @@ def main():
         codes = bits.sum(axis=0) - 3
 
         zero = instants < start
-        settle = residue.settle_error(residues[zero])
+        settle = 0.0
+        for side in ("loadp", "loadn"):
+            _, values = residue.conversions(time, data["xstage.se"], data["d"], data[side], session.vdd)
+            settle = max(settle, residue.settle_error(values[:int(zero.sum())]))
         print(f"settle_mv = {settle * 1e3:.4f}")
         if settle > residue.SETTLE_LIMIT:
             raise SimulationError(f"zero-input conversions still differ by {settle * 1e3:.2f} mV")

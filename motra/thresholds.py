@@ -65,6 +65,14 @@ def _last_before(candidates, times, window, label):
     return np.array(chosen)
 
 
+def _start(start, instants, label):
+    if start is not None:
+        return _scalar("start", start)
+    if instants.size == 0:
+        raise ValueError(f"{label}: no edges")
+    return float(instants[0])
+
+
 def _period(times, label):
     if times.size < 2:
         raise ValueError(f"{label}: {times.size} edges, need at least 2")
@@ -73,11 +81,12 @@ def _period(times, label):
 
 # Comparator thresholds
 
-def comparator_decisions(record, supply, stairs, start=0.0, settle=1e-9, tolerance=1e-4):
+def comparator_decisions(record, supply, stairs, start=None, settle=1e-9, tolerance=1e-4):
     """Input at each decision (l rising) and the code registered from it on a.
 
     record holds time, vid, l, a and tq1..tq6. Decisions up to start are
-    left out. Every stair of the planned input must be decided at least
+    left out, by default the first one, which is made from the operating
+    point. Every stair of the planned input must be decided at least
     once, so a truncated record fails. The input must hold still from 0.3 ns
     before l rises until settle after it.
     """
@@ -85,18 +94,19 @@ def comparator_decisions(record, supply, stairs, start=0.0, settle=1e-9, toleran
     time, waves = _record(record, names)
     supply = _scalar("supply", supply, positive=True)
     stairs = _vector("stairs", stairs)
-    start = _scalar("start", start)
     settle = _scalar("settle", settle, positive=True)
     tolerance = _scalar("tolerance", tolerance, positive=True)
 
     half = supply / 2
+    l_edges = edges(time, waves["l"], half)
+    start = _start(start, l_edges, "l")
     a_rises = edges(time, waves["a"], half)
     period = _period(a_rises, "a")
 
     # Each registered code is read half a cycle after a rises, so drop the
     # last a edge if the record ends before then.
     a_rises = a_rises[(a_rises > start) & (a_rises + period / 2 <= time[-1])]
-    l_rises = _last_before(edges(time, waves["l"], half), a_rises, period / 2, "l")
+    l_rises = _last_before(l_edges, a_rises, period / 2, "l")
     a_rises, l_rises = a_rises[l_rises > start], l_rises[l_rises > start]
 
     before = np.interp(l_rises - 0.3e-9, time, waves["vid"])
@@ -186,11 +196,12 @@ def refined_stairs(below, above, step):
 
 # Sub-DAC levels
 
-def forced_conversions(record, supply, start=0.0, guard=1e-9, tolerance=1e-4):
+def forced_conversions(record, supply, start=None, guard=1e-9, tolerance=1e-4):
     """Code, input and top-plate values of every conversion whose forced code held.
 
     record holds time, vid, se, a, f1..f6 and any further vectors, which are
-    read as a rises. Conversions sampled up to start are left out. A
+    read as a rises. Conversions sampled up to start are left out, by
+    default the first one, which starts from the operating point. A
     conversion counts only if its code and input hold from half a cycle
     before se falls (the sampling instant, after a whole tracking phase)
     until guard after a rises, since a change in between mixes two codes or
@@ -204,14 +215,15 @@ def forced_conversions(record, supply, start=0.0, guard=1e-9, tolerance=1e-4):
         raise ValueError("record: no top-plate vectors")
     time, waves = _record(record, ["vid", "se", "a", *forced, *extra])
     supply = _scalar("supply", supply, positive=True)
-    start = _scalar("start", start)
     guard = _scalar("guard", guard, positive=True)
 
     half = supply / 2
+    se_falls = edges(time, waves["se"], half, rising=False)
+    start = _start(start, se_falls, "se")
     a_rises = edges(time, waves["a"], half)
     period = _period(a_rises, "a")
     a_rises = a_rises[(a_rises > start) & (a_rises + guard <= time[-1])]
-    samples = _last_before(edges(time, waves["se"], half, rising=False), a_rises, period / 2, "se")
+    samples = _last_before(se_falls, a_rises, period / 2, "se")
     a_rises, samples = a_rises[samples > start], samples[samples > start]
 
     first = samples - period / 2

@@ -28,17 +28,22 @@ Xrail_inv4_p rail_mid2 rail_mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad
 Xrail_inv4_n rail_mid2 rail_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate isolation switches
+* An n gate rejoins its top plate only after its channel is back on its rail,
+* when it has returned near its sampled level. A p gate rejoins at a's fall:
+* left floating while the next stage's switch and the OUT switches open, it
+* follows OUT down below -0.3 V, and the isolation switch's junction then
+* conducts and changes its charge by an amount that follows the residue.
 * A plain nMOS alone: no pMOS or n-well may sit on a gate that rises above VDD
 * or falls below ground. VBN near 0.7 V and VBP near 0.3 V leave VDD at least
 * 0.9 V of gate drive at ss_cold. The n side's switches turn off to VBN, so
 * their oxide sees at most the gate's rise above VBN.
-Xiso_drv_p iso_gate_n isob VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xiso_drv_n iso_gate_n isob VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xiso_drv_p iso_gate_n railb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xiso_drv_n iso_gate_n railb VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * 2 um: about 1 kohm at ss_cold onto a gate of about 0.3 pF
 Xiso_np XNP iso_gate_n gnp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xiso_nn XNN iso_gate_n gnn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xiso_pp XPP iso gpp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xiso_pn XPN iso gpn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xiso_pp XPP ab gpp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xiso_pn XPN ab gpn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nMOSCAP channels at VSS while sampling
 Xrail_dnp dnp rail VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,20 +90,24 @@ Xpre_p_p OUTP pb VCMO VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 
 * trim lines
 * ts holds a set bit's units at the source level while sampling, tv a clear
-* bit's units at VBN and VBP; both are off in ac.
-XtrimN0 TRIM0 tsb0 ts0 tv0 ac VDD VSS motra_pamp_trimbit
-XtrimN1 TRIM1 tsb1 ts1 tv1 ac VDD VSS motra_pamp_trimbit
-XtrimN2 TRIM2 tsb2 ts2 tv2 ac VDD VSS motra_pamp_trimbit
-XtrimN3 TRIM3 tsb3 ts3 tv3 ac VDD VSS motra_pamp_trimbit
-XtrimN4 TRIM4 tsb4 ts4 tv4 ac VDD VSS motra_pamp_trimbit
+* bit's units at VBN and VBP; both follow the rail phase, so the units' nodes
+* leave OUT's level before they meet VBN or VBP.
+XtrimN0 TRIM0 tsb0 ts0 tv0 railb VDD VSS motra_pamp_trimbit
+XtrimN1 TRIM1 tsb1 ts1 tv1 railb VDD VSS motra_pamp_trimbit
+XtrimN2 TRIM2 tsb2 ts2 tv2 railb VDD VSS motra_pamp_trimbit
+XtrimN3 TRIM3 tsb3 ts3 tv3 railb VDD VSS motra_pamp_trimbit
+XtrimN4 TRIM4 tsb4 ts4 tv4 railb VDD VSS motra_pamp_trimbit
 
 * bias replicas
-* Copies of the MOSCAPs at half the follower's width/length ratio, on PTAT
-* currents, set the gate reset levels. The p replica's source is VRDP, where
+* Copies of the MOSCAPs on PTAT currents set the gate reset levels; the n
+* replica has half its follower's width/length ratio. The p replica's source is VRDP, where
 * the pMOSCAP channel samples, so VBP tracks it and not VDD.
 Xbias VBN VBP VDD VSS motra_bias
 Xreplica_n VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xreplica_p VBP VBP VRDP VRDP sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* twice the pMOSCAP's width/length ratio at 32 uA: the p side's top plates and
+* gates load VBP while sampling, and a stronger replica settles them within a
+* few conversions
+Xreplica_p VBP VBP VRDP VRDP sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * 4 pF each: a top-plate reset moves them by well under 1 mV
 XCbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 XCbp VBP VSS sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
