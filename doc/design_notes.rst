@@ -1,58 +1,178 @@
 Design notes
 ============
 
-Parametric amplifier gain is low at tt
---------------------------------------
+Each entry is a design failure met while building the stage, with its cause
+and the fix. Figures are from the schematic at tt unless a corner is named,
+and each names the run that gave it.
 
-The residue path (``make residue``: clocks, sampler, sub-DAC, amplifier and
-next-stage load at tt, vid 0.1 V, forced D = 0, trim code 16) should give a
-differential residue of 0.40 V. Three sizings were run.
+Amplifier regime
+----------------
+
+The amplifier is built as a dynamic integrating amplifier. With its gates
+isolated, each follower holds its sampled gate-source voltage, so OUT
+integrates the difference of the n and p channel currents for the length of
+a. The gain is about (gm_n + gm_p) * att * Ta / Cout, and it rises with the
+length of a rather than settling. We size for about 60 mV of overdrive in
+phase a, where the n and p currents of a side difference almost linearly.
+
+The sizes came from an exploration deck of the two sides with ideal-level
+gate drives (not part of the project). Its main findings:
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Change
-     - VBN, VBP
-     - Residue, cycle 3 and 4
-   * - 1
-     - 31 anti-parallel trim pairs of 0.5 x 0.5 um a side, 20 fF fixed gate MIM
-     - 0.72 V, 0.63 V
-     - 0.15 V, 0.13 V
-   * - 2
-     - trim units cut to 0.42 x 0.15 um, fixed gate MIM removed
-     - 0.74 V, 0.62 V
-     - 0.26 V, 0.26 V
-   * - 3
-     - nMOS replica current raised (60 to 25 um of res_high_po), pMOS replica widened to 12 um
-     - 1.05 V, 0.72 V
-     - 0.20 V, 0.28 V
+   * - Case (tt unless named)
+     - Gain at vid 0.1 V
+     - Note
+   * - 8/1 and 16/1, p channel sampled at VDD, replicas on PTAT currents
+     - 4.85
+     - 1.62 V: 2.36, 1.98 V: 1.89 with OUT's common mode at 0.79 V
+   * - same, p channel sampled at a fixed level
+     - 4.53
+     - 1.62 V: 4.18, 1.98 V: 4.66; -20 C and 85 C within 0.4 %
+   * - 1 fF from each gate to ground
+     - -12 % a femtofarad
+     - why every fixed capacitance on a gate counts
+   * - ideal CGSext, n gate or p gate
+     - -0.2 % and -0.27 % a femtofarad
+     - too weak to trim over 30 % with a small array
 
-In attempt 1 the nMOSCAP gate rose only from 0.72 V to 0.92 V in phase a,
-because the trim array (about 120 fF on a 70 fF MOSCAP) and the fixed gate load
-swamp the collapse of the gate capacitance. Cutting the array (attempt 2)
-doubled the gain, but OUT sat near 0.7 V because the pMOSCAP gate fell to
--0.45 V while the nMOSCAP gate reached only 1.0 V. Attempt 3 put OUT near VCMO
-with the nMOSCAP gate at 1.71 V, but the residue still moves by 80 mV from one
-cycle to the next, so the followers have not settled by the end of a. The fix
-still open is to size the MOSCAPs for settling into the 0.4 pF load within a,
-then set the replica overdrives for a small class-AB overlap at VCMO.
+p channel sampled at VDD
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Shared output or split n and p outputs
----------------------------------------
+With the pMOSCAP channel sampled at VDD, its source steps by VDD - VCMO into
+a, and the part of that step not bootstrapped by the gate moves the p
+overdrive with the supply. The gain fell to 2.4 at 1.62 V. The p channel now
+samples at VRDP (1.45 V), which does not follow VDD, and the p replica's
+source sits on VRDP too. A plain pMOS conducts at 1.45 V at every corner, so
+those switches need no bootstrap. The n drain still steps to Cdeg at VDD, so
+the gain keeps about -8 % and +3 % at the supply ends.
 
-Rule 3 of the headroom plan is not decided yet. One amplifier side was run at
-tt with ideal switches in an exploration deck. A shared OUT settles slowly
-where the n and p followers' targets overlap, because both then conduct and
-the Cdeg capacitors sag. The pMOS target also follows VDD while the nMOS
-target does not, so the overlap moves with supply. The headroom bench that
-decides the choice is not written yet.
+CGSext trim through the sampled charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Switches at ss_cold
--------------------
+A first array switched each unit's free node t to the source only, and left
+it floating when off. Its range was 2 to 8 % and the array cost 15 to 25 % of
+gain, because an off unit's floating node couples the gate to the switch's
+gate line. In the array as built, every unit joins the follower's source in a
+(a true CGSext). While sampling, a set bit holds t at the source's level, so
+the unit samples charge like its MOSCAP, and a clear bit holds t at the
+gate's reset level (VBN or VBP), so it samples none. The trim then acts on the
+overlap current, as the plan's fifth study found. No t node floats. A set bit
+raises the gain, so code 31 has every unit charged.
 
-benches/switches.sp was run at ss_cold. The bootstrapped sampling gate stays
-at 89 to 95 ohm from 0.6 to 1.3 V and the bootstrapped top-plate reset at 41 to
-46 ohm, with a peak gate-to-channel voltage of 1.52 V. The plain sub-DAC code
-switches reach 1.6 kohm at VRDP and 1.1 kohm at VRDN. The run at ff_hot was not
-made.
+With main MOSCAPs of 16/1 the minimum units gave +117 % from code 0 to 31.
+At 16/2 and 32/2 the range fell to about 30 %.
+
+Trim not monotonic
+~~~~~~~~~~~~~~~~~~
+
+A bit drawn as one device of 2^k unit widths falls in another model bin than
+the unit. Codes 7 and 8 gave 3.70 and 4.32 while code 16 gave 4.00 (pamp
+deck at tt). Each bit is now 2^k fingers of the unit, which keeps the unit's
+bin: the gains read 3.36, 3.53, 3.67, 3.70, 4.00 and 4.34 at codes 0, 4, 7, 8,
+16 and 31.
+
+Bias
+----
+
+Top-plate reset bootstraps drained VBN
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sampler's bootstrapped reset to VBN charged its 1 pF boost capacitor's
+bottom plate from VBN every cycle, about 27 uA, and VBN fell from 0.69 V to
+0.43 V. VBN (about 0.7 V) and VBP (about 0.25 V) are low enough for a plain
+nMOS on se, so the reset bootstraps were removed.
+
+Isolation bootstrap with an off level of VBN
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With its gate at VBN, the bootstrap's follow and hold devices conducted from
+their grounded bottom plate, so the top plate leaked. The gate isolation now
+uses a plain nMOS driven between VDD and VBN (n side), which gives it at
+least 0.9 V of drive at ss_cold, and the bootstrap's bottom plate rests on its
+off level.
+
+Start-up taken for settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At zero input both outputs drift alike, so a settle check on OUTP - OUTN
+passed (0.001 mV) while VBP was still moving 40 mV over eight conversions
+and the residue at 0.1 V moved by 50 mV. The check now takes each output
+alone. VBP's drift came from its network's slow recovery: the p replica is now
+64/2 at 32 uA, and the residue settles within 1 mV in six conversions from the
+benches' start (pamp deck at tt, D = 0 and D = +1).
+
+p gate below ground
+~~~~~~~~~~~~~~~~~~~
+
+When the next stage's switch and the OUT switches open, their gate charge
+pulls OUT down by up to 0.8 V. A floating p gate follows its source and fell
+to -0.77 V, where the isolation switch's junction conducts and changes the
+gate's charge by an amount that follows the residue. The p gates now rejoin
+their top plates at a's fall and stay above -0.3 V at tt. The n gates rejoin
+only once their channels are back on their rails, so they do not kick their
+top plates.
+
+OUT shorted to a rail
+~~~~~~~~~~~~~~~~~~~~~
+
+The channels returned to their rails on ac's fall while the bootstrapped OUT
+switches were still on, which shorted OUT to VSS. The rail phase now turns on
+through a slow edge.
+
+Bootstrap bottom plate at turn-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bootstrap grounded its bottom plate while the follow device still tied it
+to IN, which pulls a high-impedance IN such as OUT down. A second, late ground
+device now waits for a slow copy of phb.
+
+IBP compliance
+~~~~~~~~~~~~~~
+
+VBP sits near 0.25 V, below a cascode's compliance, so the IBP units are
+plain mirrors.
+
+Bias cell
+~~~~~~~~~
+
+The self-biased PTAT cell (motra_bias) did not start at first, because its
+kick device tied VP to VN while every cascode was off; it now pulls VP and VPC
+down. An uncascoded core mirror gave 3.5 % from 1.62 to 1.98 V, 0.1 %
+cascoded. The resistor's drift left the current 2 to 5 % short of
+proportional to temperature, which unequal pair geometry corrects (within
+1.2 % at tt, ss_cold and ff_hot, benches/bias_block.sp). That correction rests
+on the kit's fitted threshold drift over size, and mismatch was not
+characterised.
+
+Clock generator
+---------------
+
+Three failures were met in motra_clkgen (benches/clkgen_block.sp):
+
+- Long delay inverters kicked their own slow nodes to 2.6 V and -0.8 V. Short
+  long-channel devices into small MIM loads fixed it.
+- The counter's dynamic output floated 0.45 V above VDD through the slave's
+  clock feedthrough. Weak keepers fixed it. The phase flip-flops still show
+  0.15 to 0.2 V above VDD at ff_hot, above the 1.98 V device rule: open.
+- Unequal rise and fall paths moved a's length by up to 42 ps over corners.
+  Wider pMOS drivers and ac through four equal inverters hold a within
+  6.264 to 6.267 ns.
+
+Its power is 0.43 mW at tt with the bench's loads, above the 0.25 mW planned.
+
+Simulation
+----------
+
+With a free step, ngspice timed the clock generator's internal edges to
+within about 70 ps, and the residue jumped by up to 20 mV from one
+conversion to the next at a constant input. The benches cap the step at
+50 ps. KLU is used, which left the residues unchanged and cut the time by
+20 %. Device bypass cut it by half more but moved a residue by 2.4 mV, so it
+is not used.
+
+The whole stage takes about 6 s of CPU a conversion and the residue path
+about 5 s at tt, against the 3 s and 1.5 s planned. Most of it is the clock
+generator's edges, which force small steps on the whole circuit. This stays
+open.

@@ -18,7 +18,10 @@ from .pampbench import ResiduePath
 BOLTZMANN = 1.380649e-23
 REPLICA = "benches/noise_replica.sp"
 CODE = 16
-SETTLE = [0.0, 0.0, 0.0]
+# One more zero input than the bench needs, since the clock generator's start can take the first
+# conversion late, and the bias still settles over the first cycles.
+SETTLE = [0.0, 0.0, 0.0, 0.0]
+ZEROS = 3
 STEP = 0.1
 # capacitances of the reset state are read here, where the channels still sit on their rails
 PROBE_FREQUENCY = 10e6
@@ -224,7 +227,7 @@ def _held(node, level, soft=True):
 
 
 def transient(session, code):
-    """Levels, currents and gains from the residue path at three zero inputs and one step."""
+    """Levels, currents and gains from the residue path at zero input and after one step."""
     path = ResiduePath(session, temp=session.temp)
     inputs = SETTLE + [STEP]
     for attempt in range(2):
@@ -244,18 +247,21 @@ def transient(session, code):
         instants, values = residue.conversions(data["time"], data["se"], data["d"], data["loadp"] - data["loadn"],
                                                session.vdd)
         try:
-            held = [residue.held_value(points, t) for t in instants]
+            held = np.array([residue.held_value(points, t) for t in instants])
         except ValueError:
             path.first_sample = float(instants[0])
             continue
-        if len(instants) < len(inputs):
-            raise SimulationError(f"noise_tran: {len(instants)} conversions for {len(inputs)} inputs")
-        return _levels(session, data, instants, np.array(held[:len(inputs)]), values[:len(inputs)])
-    raise SimulationError("noise_tran: the input still steps near a sampling instant")
+        stepped = np.nonzero(np.abs(held) > STEP / 2)[0]
+        if not stepped.size or stepped[0] < ZEROS:
+            path.first_sample = float(instants[0])
+            continue
+        return _levels(session, data, instants, held, values, int(stepped[0]))
+    raise SimulationError("noise_tran: the input still steps near a sampling instant or too early")
 
 
-def _levels(session, data, instants, held, values):
-    settle = residue.settle_error(values[:len(SETTLE)])
+def _levels(session, data, instants, held, values, step):
+    zero = step - 1
+    settle = residue.settle_error(values[step - ZEROS:step])
     if settle > residue.SETTLE_LIMIT:
         raise SimulationError(f"zero-input conversions still differ by {settle * 1e3:.2f} mV")
 
@@ -272,7 +278,6 @@ def _levels(session, data, instants, held, values):
     def at(node, t):
         return float(residue.sample(time, data[node], [t])[0])
 
-    zero, step = len(SETTLE) - 1, len(SETTLE)
     start, end, precharge = window(zero)
     step_start = window(step)[0]
     before, step_before = start - 0.3e-9, step_start - 0.3e-9

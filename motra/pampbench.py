@@ -13,8 +13,8 @@ from .ngspice import Session, SimulationError
 CIRCUIT = "benches/residue_path.cir"
 # The clock edges set the integration window, so the step is capped to time them well.
 TMAX = "50p"
-# The bias nodes settle from their start within about six conversions.
-SETTLE = [0.0] * 6
+# OUT's common mode settles from the benches' start within about eight conversions.
+SETTLE = [0.0] * 8
 GAIN_INPUTS = [-0.1, 0.1]
 # Gate, channel and Cdeg nodes of side P, which drives OUTN
 PROBES = {
@@ -69,7 +69,7 @@ class ResiduePath:
         for attempt in range(2):
             vbn, vbp = self.bias_levels()
             circuit, points = self._circuit(inputs, code)
-            stop = self.first_sample + len(inputs) * 4 * self.tclk + 4e-9
+            stop = self.first_sample + len(inputs) * 4 * self.tclk + 10e-9
             nodes = ["se", "d", "loadp", "loadn"] + [PROBES[p] for p in probes]
             ic = " ".join([f"v(xnp)={vbn:.4f} v(xnn)={vbn:.4f} v(xpp)={vbp:.4f} v(xpn)={vbp:.4f}"]
                           + [f"v(xpamp.{g})={lvl:.4f}" for g, lvl in
