@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test signoff stage residue clkgen switches headroom
+.PHONY: check test signoff stage pamp trim clkgen bias budget
 
 check: test signoff
 	@echo "== signoff/pending"
@@ -15,9 +15,21 @@ test:
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-# whole stage at typical; its bench is not built yet, so this fails plainly
+# the whole stage at one corner, printing its figures
 stage:
 	$(SIGNOFF) sim signoff/motra.toml stage --corner $(CORNER)
 
-residue:
-	$(SIGNOFF) sim signoff/motra.toml residue_path --corner $(CORNER)
+pamp:
+	$(SIGNOFF) sim signoff/motra_pamp.toml pamp --corner $(CORNER)
+
+trim:
+	$(SIGNOFF) sim signoff/motra.toml trim --corner $(CORNER)
+
+clkgen:
+	$(SIGNOFF) sim signoff/motra.toml clkgen --corner $(CORNER)
+
+bias:
+	$(SIGNOFF) sim signoff/motra.toml bias --corner $(CORNER)
+
+budget:
+	$(PYTHON) benches/gate_budget.py

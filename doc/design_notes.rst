@@ -73,6 +73,50 @@ deck at tt). Each bit is now 2^k fingers of the unit, which keeps the unit's
 bin: the gains read 3.36, 3.53, 3.67, 3.70, 4.00 and 4.34 at codes 0, 4, 7, 8,
 16 and 31.
 
+Gate budget
+~~~~~~~~~~~
+
+benches/gate_budget.py takes each device's capacitance seen from the gates of
+side P at its operating point (ngspice's device outputs, with the overlap from
+an AC run at the same point), at the end of s and at the end of a, from a
+residue-path run at trim code 16, tt. Cgd* is the drain part, the fixed part
+and the part of the source's share that the follower does not bootstrap
+((1 - a) Cgs for a follower gain a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - C total in s (fF)
+     - of it, trim units
+     - Follower gain a
+     - Cgd* in a (fF)
+     - Ap predicted
+     - Ap simulated
+   * - n
+     - 261
+     - 32
+     - 0.88
+     - 49
+     - 5.3
+     - 6.7
+   * - p
+     - 463
+     - 48
+     - 0.86
+     - 58
+     - 7.9
+     - 7.9
+
+On the n gate, Cgd* is 47 % the MOSCAP's capacitance to its drain and 42 %
+the unbootstrapped share of Cgs. On the p gate it is 79 % the unbootstrapped
+share. The trim units and the isolation switch put under 5 fF on fixed nodes.
+The n prediction misses by 21 % because the n follower enters triode at an
+input of -0.1 V: its drain sits 0.2 V above its source with Cdeg sagged to
+1.58 V, and its drain capacitance rises from 4 fF to 42 fF. The n and p
+ratios differ by 17 %, against the plan's 10 %. Both stay open; more Cdeg
+would keep the n follower saturated.
+
 Bias
 ----
 
@@ -110,9 +154,11 @@ When the next stage's switch and the OUT switches open, their gate charge
 pulls OUT down by up to 0.8 V. A floating p gate follows its source and fell
 to -0.77 V, where the isolation switch's junction conducts and changes the
 gate's charge by an amount that follows the residue. The p gates now rejoin
-their top plates at a's fall and stay above -0.3 V at tt. The n gates rejoin
+their top plates at a's fall, which removed that fall, and the n gates rejoin
 only once their channels are back on their rails, so they do not kick their
-top plates.
+top plates. Within a, the p gate still reaches -0.38 V at an input of +0.1 V
+(gate budget run below), because its ratio of about 7.9 lies well above the
+n gate's. This stays open: the fix is a lower p ratio or a lower VBP.
 
 OUT shorted to a rail
 ~~~~~~~~~~~~~~~~~~~~~

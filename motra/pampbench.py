@@ -14,7 +14,7 @@ CIRCUIT = "benches/residue_path.cir"
 # The clock edges set the integration window, so the step is capped to time them well.
 TMAX = "50p"
 # OUT's common mode settles from the benches' start within about eight conversions.
-SETTLE = [0.0] * 8
+SETTLE = [0.0] * 10
 GAIN_INPUTS = [-0.1, 0.1]
 # Gate, channel and Cdeg nodes of side P, which drives OUTN
 PROBES = {
@@ -58,14 +58,19 @@ class ResiduePath:
                  f"Vinp inp_src 0 {residue.pwl([(t, vcm + v / 2) for t, v in points])}",
                  f"Vinn inn_src 0 {residue.pwl([(t, vcm - v / 2) for t, v in points])}"]
         for bit in range(5):
-            lines.append(f"Vt{bit} t{bit} 0 {s.vdd if code >> bit & 1 else 0}")
+            if isinstance(code, int):
+                lines.append(f"Vt{bit} t{bit} 0 {s.vdd if code >> bit & 1 else 0}")
+            else:
+                levels = [s.vdd if c >> bit & 1 else 0.0 for c in code]
+                lines.append(f"Vt{bit} t{bit} 0 {residue.pwl(residue.staircase(self.first_sample, levels, 4 * self.tclk))}")
         for unit in range(1, 7):
             lines.append(f"Vf{unit} f{unit} 0 {s.vdd if unit <= self.fcode else 0}")
         lines.append(f".include {s.root / CIRCUIT}")
         return "\n".join(lines), points
 
     def run(self, name, inputs, code, probes=()):
-        """Residues for INPUTS at trim CODE; retimes the input once if it steps too near a sample."""
+        """Residues for INPUTS at trim CODE (one, or one a conversion); retimes the input once
+        if it steps too near a sample."""
         for attempt in range(2):
             vbn, vbp = self.bias_levels()
             circuit, points = self._circuit(inputs, code)

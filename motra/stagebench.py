@@ -18,7 +18,7 @@ SAMPLER_AC = "benches/sampler_ac.sp"
 LEVELS = ("spice/motra_subadc.spice", "spice/motra_stage.spice")
 SAMPLES = 100
 CYCLES = 13
-SETTLE = 8
+SETTLE = 10
 AMPLITUDE = 0.5
 SOURCES = ("vdd", "vrefp", "vrefn", "vrdp", "vrdn", "vcm", "vcmo")
 

@@ -1,23 +1,36 @@
-"""trim bench: residue gain at all 32 trim codes, then the code closest to 4.00.
+"""trim bench: residue gain at all 32 trim codes in one run, then the code closest to 4.00.
 
 Run by signoff as a command bench; prints 'name = value' lines.
 """
 
 import sys
-from . import measure
+
+from . import measure, residue
 from .ngspice import Session, SimulationError
-from .pampbench import ResiduePath
+from .pampbench import SETTLE, ResiduePath
 
 CODES = range(32)
+STEP = 0.1
+# Each code takes a conversion to move the bias nodes, then two measured ones.
+PATTERN = (-STEP, -STEP, STEP)
 
 
 def main():
     try:
         session = Session()
         path = ResiduePath(session)
-        gains = [path.gain(code, f"gain_{code}")[0] for code in CODES]
-        for code, gain in zip(CODES, gains):
-            print(f"gain_code_{code} = {gain:.5f}")
+        inputs = list(SETTLE) + [v for _ in CODES for v in PATTERN]
+        codes = [CODES[-1]] * len(SETTLE) + [c for c in CODES for _ in PATTERN]
+        _, values, data = path.run("sweep", inputs, codes)
+        settle = path.settle(data, len(SETTLE))
+        print(f"settle_mv = {settle * 1e3:.4f}")
+        if settle > residue.SETTLE_LIMIT:
+            raise SimulationError(f"zero-input conversions still differ by {settle * 1e3:.2f} mV")
+        gains = []
+        for index, code in enumerate(CODES):
+            low, high = values[len(SETTLE) + index * len(PATTERN) + 1:][:2]
+            gains.append((high - low) / (2 * STEP))
+            print(f"gain_code_{code} = {gains[-1]:.5f}")
         figures = measure.trim_figures(gains)
         print(f"trim_code = {figures['best_code']}")
         print(f"gain_trimmed = {figures['gain_trimmed']:.5f}")
