@@ -117,6 +117,41 @@ input of -0.1 V: its drain sits 0.2 V above its source with Cdeg sagged to
 ratios differ by 17 %, against the plan's 10 %. Both stay open; more Cdeg
 would keep the n follower saturated.
 
+Trim range lost to the n follower's headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim was recorded four times on the pamp deck at tt, each at codes 0, 16
+and 31 (gain at an input of +-0.1 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Codes 0, 16, 31
+     - OUT common mode
+   * - 1. units switched to the source only, off units floating (exploration)
+     - range 2 to 8 %
+     -
+   * - 2. charge trim, each bit one device of 2^k unit widths
+     - not monotonic (codes 7 and 8: 3.70 and 4.32)
+     -
+   * - 3. bits as fingers; IBN 13 uA, p replica 16/2 at 8 uA
+     - 3.36, 4.00, 4.34
+     - 1.14 to 1.18 V
+   * - 4. IBN 17 uA, p replica 64/2 at 32 uA (for settling and VCMO)
+     - 4.03, 4.07, 3.62
+     - 1.19 to 1.26 V
+   * - 4 with 6 pF of Cdeg on the n followers
+     - 4.24, 4.59, 4.43
+     - 1.20 to 1.31 V
+
+With the stronger bias the gain stops rising with the code: the n follower
+that drives OUT up enters triode against its sagging Cdeg, and a set unit
+raises OUT's common mode as well as its current. More Cdeg moved the ceiling
+up but not the slope. The trim rows stay pending; the next step is to keep
+the n follower saturated at the top of the swing (Cdeg and its supply switch)
+and to balance the n and p units so the common mode holds over the codes.
+
 Bias
 ----
 

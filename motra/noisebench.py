@@ -1,6 +1,6 @@
 """noise bench: input-referred noise of the stage at one corner, an estimate from .noise and kT/C.
 
-Run by signoff as a command bench; prints 'name = value' lines.
+Run by signoff as a command bench, it prints 'name = value' lines.
 """
 
 import argparse
@@ -13,27 +13,25 @@ import numpy as np
 from . import measure, residue
 from .measure import _scalar, _vector
 from .ngspice import Session, SimulationError
-from .pampbench import ResiduePath
+from .pampbench import SETTLE, ResiduePath
 
 BOLTZMANN = 1.380649e-23
 REPLICA = "benches/noise_replica.sp"
+# largest difference between the replica's follower currents and the transient's
+CURRENT_TOLERANCE = 0.2
 CODE = 16
-# One more zero input than the bench needs, since the clock generator's start can take the first
-# conversion late, and the bias still settles over the first cycles.
-SETTLE = [0.0, 0.0, 0.0, 0.0]
-ZEROS = 3
 STEP = 0.1
-# capacitances of the reset state are read here, where the channels still sit on their rails
+# Capacitances are read at 10 MHz, where the channels still sit on their rails and the switches
+# look resistive. gm is read at 100 Hz, where a softly held gate still follows its source.
 PROBE_FREQUENCY = 10e6
 GM_FREQUENCY = 100.0
-HOLD = "10meg"
+SOFT_HOLD = "10meg"
 SWEEP = "dec 20 1k 100g"
 # The clock edges set the integration window, so the step is capped to time them well.
 TMAX = "50p"
 # The p gates rejoin their top plates on a's fall, so the end-of-a bias is read just before it.
 END_MARGIN = 0.1e-9
 
-SIDES = ("p", "n")
 GATES = {"n": ("xpamp.gnp", "xpamp.gnn"), "p": ("xpamp.gpp", "xpamp.gpn")}
 TOPS = {"n": ("xnp", "xnn"), "p": ("xpp", "xpn")}
 CDEG = ("xpamp.cdnp", "xpamp.cdnn", "xpamp.cdpp", "xpamp.cdpn")
@@ -181,7 +179,7 @@ def total_uvrms(variances):
 
 
 def printed(text, names):
-    """Values of 'name = number' lines in an ngspice log; every name must appear once, as a number."""
+    """Values of 'name = number' lines in an ngspice log. Every name must appear once, as a number."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
@@ -219,16 +217,17 @@ def _label(node):
 
 
 def _held(node, level, soft=True):
-    """A bench source holding NODE at LEVEL; a soft hold lets the node float above a few hundred kHz."""
+    """A bench source holding NODE at LEVEL. A soft hold lets the node float above some 100 kHz."""
     label = _label(node)
     if not soft:
         return [f"Vhold_{label} {node} 0 {level:.6f}"]
-    return [f"Vhold_{label} hold_{label} 0 dc {level:.6f} ac 0", f"Rhold_{label} hold_{label} {node} {HOLD} noisy=0"]
+    return [f"Vhold_{label} hold_{label} 0 dc {level:.6f} ac 0",
+            f"Rhold_{label} hold_{label} {node} {SOFT_HOLD} noisy=0"]
 
 
-def transient(session, code):
+def transient(path, code):
     """Levels, currents and gains from the residue path at zero input and after one step."""
-    path = ResiduePath(session, temp=session.temp)
+    session = path.session
     inputs = SETTLE + [STEP]
     for attempt in range(2):
         vbn, vbp = path.bias_levels()
@@ -251,20 +250,21 @@ def transient(session, code):
         except ValueError:
             path.first_sample = float(instants[0])
             continue
+        # A late start of the clock generator may take one zero-input conversion.
         stepped = np.nonzero(np.abs(held) > STEP / 2)[0]
-        if not stepped.size or stepped[0] < ZEROS:
+        if not stepped.size or stepped[0] < len(SETTLE) - 1:
             path.first_sample = float(instants[0])
             continue
-        return _levels(session, data, instants, held, values, int(stepped[0]))
+        step = int(stepped[0])
+        settle = path.settle(data, step)
+        if settle > residue.SETTLE_LIMIT:
+            raise SimulationError(f"zero-input conversions still differ by {settle * 1e3:.2f} mV at an output")
+        return _levels(session, data, instants, held, values, step)
     raise SimulationError("noise_tran: the input still steps near a sampling instant or too early")
 
 
 def _levels(session, data, instants, held, values, step):
     zero = step - 1
-    settle = residue.settle_error(values[step - ZEROS:step])
-    if settle > residue.SETTLE_LIMIT:
-        raise SimulationError(f"zero-input conversions still differ by {settle * 1e3:.2f} mV")
-
     time = data["time"]
     half = session.vdd / 2
     a_rise = residue.edges(time, data["a"], half, falling=False)
@@ -297,7 +297,8 @@ def _levels(session, data, instants, held, values, step):
         "current": currents,
         "current_change": change,
         "isolation": {node: at(node, before) for node in ("vbn", "vbp")},
-        "precharge": {node: at(node, precharge - 0.3e-9) for node in ("xpamp.pre_gate", "load_gate_p", "load_gate_n")},
+        "precharge": {node: at(node, precharge - 0.3e-9)
+                      for node in ("xpamp.pre_gate", "load_gate_p", "load_gate_n")},
         "end": {node: at(node, end) for node in NODES},
     }
 
@@ -315,12 +316,19 @@ def reset_replica(session, levels, code, fcode):
     lines += [f"Iprobe_{name} {minus} {plus} dc 0 ac 0" for name, (plus, minus) in probes.items()]
     lines.append(f".include {session.root / REPLICA}")
 
+    # The gates and the outputs, and the two top-plate pairs, meet only through nodes that a closed
+    # switch holds, so each group is probed in one run.
     control = ["op"]
-    for name, (plus, minus) in probes.items():
-        control += [f"alter @iprobe_{name}[acmag] = 1", f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-                    f"let {name}_re = real(v({plus}) - v({minus}))", f"let {name}_im = imag(v({plus}) - v({minus}))",
-                    f"print {name}_re {name}_im", f"alter @iprobe_{name}[acmag] = 0"]
-    log = session.run("noise_reset", "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc")
+    for group in (("gate_n", "gate_p", "out"), ("island_n", "island_p")):
+        control += [f"alter @iprobe_{name}[acmag] = 1" for name in group]
+        control.append(f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}")
+        for name in group:
+            plus, minus = probes[name]
+            control += [f"let {name}_re = real(v({plus}) - v({minus}))",
+                        f"let {name}_im = imag(v({plus}) - v({minus}))", f"print {name}_re {name}_im"]
+        control += [f"alter @iprobe_{name}[acmag] = 0" for name in group]
+    log = _operating_point(session.run("noise_reset", "\n".join(lines) + "\n.control\n" + "\n".join(control)
+                                       + "\n.endc"))
     found = printed(log.read_text(), [f"{name}_{part}" for name in probes for part in ("re", "im")])
     return {name: node_capacitance(PROBE_FREQUENCY, found[f"{name}_re"], found[f"{name}_im"]) for name in probes}
 
@@ -334,8 +342,8 @@ def end_of_a_replica(session, levels, code, fcode):
         lines += _held(node, end[node])
     for node in CDEG:
         lines += _held(node, end[node], soft=False)
-    # The outputs are held so that the followers keep their end-of-a currents; the current senses
-    # turn the noise into the outputs into a voltage for .noise.
+    # The outputs are held so that the followers keep their end-of-a currents. The current senses
+    # turn the noise into the outputs into voltages for .noise.
     lines += [f"Vout_p outp 0 dc {end['outp']:.6f} ac 0", f"Vout_n outn 0 dc {end['outn']:.6f} ac 0",
               "Hsense_p sense_p 0 Vout_p 1", "Hsense_n sense_n 0 Vout_n 1",
               f".include {session.root / REPLICA}"]
@@ -344,14 +352,18 @@ def end_of_a_replica(session, levels, code, fcode):
                "alter @vout_n[acmag] = 1", f"ac lin 1 {frequency:g} {frequency:g}",
                "let out_re = real(-i(vout_n))", "let out_im = imag(-i(vout_n))", "print out_re out_im",
                "alter @vout_n[acmag] = 0"]
-    for side in ("n", "p"):
-        hold = f"vhold_{_label(GATES[side][0])}"
-        control += [f"alter @{hold}[acmag] = 1", f"ac lin 1 {GM_FREQUENCY:g} {GM_FREQUENCY:g}",
-                    f"let gm_{side} = abs(real(i(vout_n)))", f"print gm_{side}", f"alter @{hold}[acmag] = 0"]
+    # The n gate of side P and the p gate of side N drive different outputs, so one run reads both.
+    holds = [f"vhold_{_label(GATES['n'][0])}", f"vhold_{_label(GATES['p'][1])}"]
+    control += [f"alter @{hold}[acmag] = 1" for hold in holds]
+    control += [f"ac lin 1 {GM_FREQUENCY:g} {GM_FREQUENCY:g}", "let gm_n = abs(real(i(vout_n)))",
+                "let gm_p = abs(real(i(vout_p)))", "print gm_n gm_p"]
+    control += [f"alter @{hold}[acmag] = 0" for hold in holds]
     control += ["alter @vout_n[acmag] = 1",
-                f"noise v(sense_p, sense_n) vout_n {SWEEP}", "setplot previous", "wrdata noise_current.txt onoise_spectrum",
+                f"noise v(sense_p, sense_n) vout_n {SWEEP}",
+                "setplot previous", "wrdata noise_current.txt onoise_spectrum",
                 "noise v(vbn) vout_n dec 10 1k 10g 1", "print all > noise_vbn.txt"]
-    log = session.run("noise_end_of_a", "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc")
+    log = _operating_point(session.run("noise_end_of_a", "\n".join(lines) + "\n.control\n" + "\n".join(control)
+                                       + "\n.endc"))
     found = printed(log.read_text(), ["id_n", "id_p", "out_re", "out_im", "gm_n", "gm_p"])
     admittance = complex(found["out_re"], found["out_im"])
     if admittance == 0:
@@ -368,8 +380,32 @@ def end_of_a_replica(session, levels, code, fcode):
     }
 
 
+def _operating_point(log):
+    """Fails a replica whose operating point ngspice only found by a transient."""
+    if "transient op" in log.read_text().lower():
+        raise SimulationError(f"{log.name}: no DC operating point, ngspice fell back to a transient one")
+    return log
+
+
+def matching_currents(transient_currents, replica_currents, tolerance=CURRENT_TOLERANCE):
+    """Largest relative difference of the replica's follower currents from the transient's.
+
+    A replica that misses them by more than TOLERANCE does not stand for the end of a, and fails.
+    """
+    worst = 0.0
+    for side in ("n", "p"):
+        if side not in transient_currents or side not in replica_currents:
+            raise ValueError(f"follower currents: side {side} missing")
+        reference = _scalar(f"transient current {side}", transient_currents[side], positive=True)
+        replica = _scalar(f"replica current {side}", replica_currents[side], positive=True)
+        worst = max(worst, abs(replica / reference - 1))
+    if worst > tolerance:
+        raise ValueError(f"the replica's follower currents differ from the transient's by {worst * 100:.1f} %")
+    return worst
+
+
 def poly_noise(text):
-    """RMS noise (V) that the res_high_po bodies put on VBN, from a .noise summary; zero fails."""
+    """RMS noise (V) that the res_high_po bodies put on VBN, from a .noise summary. None fails."""
     values = [float(value) for value in re.findall(r"^onoise_total_r\.\S*rbody\s*=\s*(\S+)\s*$", text, re.M)]
     if not values:
         raise SimulationError("the .noise summary lists no res_high_po body")
@@ -385,11 +421,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         session = Session()
-        fcode = ResiduePath(session).fcode
-        levels = transient(session, args.code)
-        reset = reset_replica(session, levels, args.code, fcode)
-        end = end_of_a_replica(session, levels, args.code, fcode)
+        path = ResiduePath(session, temp=session.temp)
+        levels = transient(path, args.code)
+        reset = reset_replica(session, levels, args.code, path.fcode)
+        end = end_of_a_replica(session, levels, args.code, path.fcode)
 
+        mismatch = matching_currents(levels["current"], end["current"])
         gain, att = levels["gain"], levels["att"]
         share = shares(end["gm"], att)
         island = (reset["island_n"], reset["island_p"])
@@ -410,6 +447,7 @@ def main(argv=None):
         for side in ("n", "p"):
             print(f"id_{side}_end_a_ua = {levels['current'][side] * 1e6:.3f}")
             print(f"id_{side}_replica_ua = {end['current'][side] * 1e6:.3f}")
+        print(f"id_replica_error_pct = {mismatch * 100:.2f}")
         print(f"id_change_last_cycle_pct = {levels['current_change'] * 100:.2f}")
         print(f"gm_n_us = {end['gm'][0] * 1e6:.2f}")
         print(f"gm_p_us = {end['gm'][1] * 1e6:.2f}")
