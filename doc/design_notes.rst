@@ -243,6 +243,16 @@ Three failures were met in motra_clkgen (benches/clkgen_block.sp):
 
 Its power is 0.43 mW at tt with the bench's loads, above the 0.25 mW planned.
 
+Overlap current over its bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise bench (at 85 C, code 16) reads the followers' currents at the end
+of a as 39 to 63 uA (n) and 27 to 37 uA (p), against the plan's bound of
+about 25 uA, and the n and p currents differ by 1.4 to 1.8 times. The noise
+estimate still holds at 232 to 262 uVrms, because OUT's capacitance in a is
+0.54 to 0.65 pF rather than 0.45 pF. This stays open with the trim work,
+since both follow the replica currents.
+
 Simulation
 ----------
 
