@@ -35,7 +35,7 @@ def group_delay(session):
     raise SimulationError("sampler_ac: group_delay_ns not printed")
 
 
-def record(session, code, first_sample, settle=SETTLE, samples=SAMPLES):
+def record(session, code, first_sample, levels, settle=SETTLE, samples=SAMPLES):
     """Simulates the stage; the sine starts a conversion before the first recorded sample."""
     frequency = CYCLES / SAMPLES / residue.CONVERSION
     start = first_sample + (settle - 1) * residue.CONVERSION + residue.STEP_AFTER_SAMPLE
@@ -51,6 +51,12 @@ def record(session, code, first_sample, settle=SETTLE, samples=SAMPLES):
     stop = first_sample + (settle + samples + 1) * residue.CONVERSION + 4e-9
     nodes = ["xstage.se", "d", "loadp", "loadn"] + [f"tq{k}" for k in range(1, 7)]
     currents = [f"i({name})" for name in SOURCES]
+    vbn, vbp = levels
+    starts = [(f"xstage.{n}", vbn) for n in ("xnp", "xnn", "xpamp.gnp", "xpamp.gnn")]
+    starts += [(f"xstage.{n}", vbp) for n in ("xpp", "xpn", "xpamp.gpp", "xpamp.gpn")]
+    starts += [(f"xstage.xpamp.{n}", session.vdd) for n in ("cdnp", "cdnn")]
+    starts += [(f"xstage.xpamp.{n}", 0.0) for n in ("cdpp", "cdpn")]
+    lines.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in starts))
     lines += [".option method=trap klu", f".tran 1n {stop:.4e} 0 {TMAX}", ".control", "run",
               "wrdata stage.txt " + " ".join(f"v({n})" for n in nodes) + " " + " ".join(currents), ".endc"]
     session.run("stage", "\n".join(lines), minutes=40)
@@ -68,7 +74,7 @@ def main():
         delay = group_delay(session)
         print(f"group_delay_ns = {delay * 1e9:.4f}")
 
-        data, start, frequency = record(session, code, path.first_sample)
+        data, start, frequency = record(session, code, path.first_sample, path.bias_levels())
         time = data["time"]
         half = session.vdd / 2
         instants, residues = residue.conversions(time, data["xstage.se"], data["d"],

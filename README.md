@@ -27,7 +27,31 @@ Every figure below comes from the schematic (no block is drawn yet) and names
 the run that made it. `signoff run` ends in SIGNOFF OPEN while rows stand in
 signoff/pending; only SIGNOFF PASS is signed off.
 
-RESULTS_TABLE
+| Row (limit) | tt | ss_cold | ff_hot | Source and run |
+|---|---|---|---|---|
+| Whole stage, code error (1 LSB) | 1 LSB (a) | not settled | 1 LSB | schematic, stage bench |
+| Whole stage, residue error (2 % FS) | 2.25 % (a) | not settled | 14.2 % | schematic, stage bench |
+| Power (1.2 mW at tt) | 0.72 mW (a) | | 0.97 mW | schematic, stage bench, every supply and reference source |
+| Trimmed gain (3.94 to 4.06) | 3.994 (code 20) | not settled | 4.005 (code 6) | schematic, trim bench |
+| Largest trim step (1.5 %) | 1.99 % | not settled | 3.11 % | schematic, trim bench |
+| Trim range margin (0 % or more) | -9.4 % | not settled | -25.5 % | schematic, trim bench |
+| Gain over -20 to 85 C at the 27 C code (4 %) | 9.5 % (4.09, 4.03, 3.62) | | | schematic, tempco bench |
+| THD at 0.8 Vppd, mid-scale code (42 dB) | 38.7 dB | not settled | 32.2 dB | schematic, thd bench |
+| Test-mode gain against direct gain (1 %) | 1.12 % | not settled | 1.65 % | schematic, testmode bench |
+| Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 |
+| Threshold yield at ss_cold (39 of 40) | | not built | | |
+
+The figures come from one whole run of `make check` in a clean clone (stage,
+trim, tempco, thd and testmode benches), except the noise figures, which come
+from block runs of the noise bench at each corner. (a) In the whole run the
+stage bench at tt stopped on its settle check (5.6 mV), because the stage
+deck did not start its floating nodes from the bias levels as the
+residue-path deck does. With that start added, the same bench run alone at tt
+(trim code 0, found by its search in the whole run) settled to 0.58 mV and
+gave these figures. "Not settled" means that
+the bench stopped because its zero-input conversions at ss_cold still moved
+by 180 mV: the amplifier does not reach a steady state there yet. Every row
+stands in signoff/pending with its reason.
 
 ## Use
 
@@ -49,4 +73,20 @@ pending list. The SKY130 kit is read from $PDK_ROOT.
 
 ## CPU time
 
-CPU_TABLE
+Measured at tt in the same run, with the benches sharing 8 cores, so each
+figure is longer than on an idle machine.
+
+| Bench | CPU time at tt | What it runs |
+|---|---|---|
+| stage | about 24 min | trim search (7 residue-path runs of 12 conversions), then 110 conversions of the whole stage |
+| trim | 12 min | one residue-path run of 106 conversions, 3 a code |
+| thd | 17 min | trim search, then 74 conversions |
+| tempco | 14 min | trim search at 27 C, then the gain at -20 and 85 C |
+| testmode | 13 min | trim search, then 27 forced-code conversions |
+| noise | about 2 min | one residue-path run and two .noise runs |
+| pamp | about 10 min | trim search and the amplifier figures |
+
+A residue-path conversion costs about 7 s and a whole-stage conversion about
+8 s, against the 1.5 s and 3 s planned, because the clock generator's edges
+set the time step of the whole circuit (design notes, section Simulation).
+A whole `make check` took about 40 minutes on 8 cores.
