@@ -253,6 +253,18 @@ estimate still holds at 232 to 262 uVrms, because OUT's capacitance in a is
 0.54 to 0.65 pF rather than 0.45 pF. This stays open with the trim work,
 since both follow the replica currents.
 
+Thresholds
+----------
+
+Without mismatch at ss_cold the outer comparators' thresholds land 6.5 mV
+outside their ideals, likely because the StrongARM's signal pair works near
+0.9 V and its reference pair at the tap voltages. This is not in the
+threshold budget; moving the outer taps inward by about 2 % would cancel it.
+A ramp with a 0.5 ns step cap once let a code flip-flop miss a's edge in the
+simulation (one sample at 102.5 mV); the ramps now cap the step at 0.2 ns.
+The plain top-plate reset leaves about 3 mV of the last conversion at 0.8 V
+at ss_cold, so VBN and VBP must stay near their present 0.7 V and 0.25 V.
+
 Simulation
 ----------
 

@@ -39,7 +39,7 @@ signoff/pending; only SIGNOFF PASS is signed off.
 | THD at 0.8 Vppd, mid-scale code (42 dB) | 38.7 dB | not settled | 32.2 dB | schematic, thd bench |
 | Test-mode gain against direct gain (1 %) | 1.12 % | not settled | 1.65 % | schematic, testmode bench |
 | Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 |
-| Threshold yield at ss_cold (39 of 40) | | not built | | |
+| Threshold yield at ss_cold (39 of 40) | | 40 of 40, worst 30.5 mV | | schematic, thresholds bench, 40 fixed-seed samples, block run |
 
 The figures come from one whole run of `make check` in a clean clone (stage,
 trim, tempco, thd and testmode benches), except the noise figures, which come
@@ -83,6 +83,7 @@ figure is longer than on an idle machine.
 | thd | 17 min | trim search, then 74 conversions |
 | tempco | 14 min | trim search at 27 C, then the gain at -20 and 85 C |
 | testmode | 13 min | trim search, then 27 forced-code conversions |
+| thresholds | about 2.5 min a sample at ss_cold, 40 samples | 67 ramp conversions and a 19-conversion sub-DAC deck |
 | noise | about 2 min | one residue-path run and two .noise runs |
 | pamp | about 10 min | trim search and the amplifier figures |
 
