@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test signoff stage pamp trim clkgen bias budget
+.PHONY: check test signoff stage pamp trim clkgen bias budget headroom
 
 check: test signoff
 	@echo "== signoff/pending"
@@ -33,3 +33,7 @@ bias:
 
 budget:
 	$(PYTHON) benches/gate_budget.py
+
+# peak device voltages, gate extremes and junctions of the amplifier and its bootstraps (outside CI)
+headroom:
+	$(SIGNOFF) sim signoff/motra.toml headroom --corner $(CORNER) --out build/signoff/headroom_$(CORNER)

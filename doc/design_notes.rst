@@ -265,6 +265,155 @@ simulation (one sample at 102.5 mV); the ramps now cap the step at 0.2 ns.
 The plain top-plate reset leaves about 3 mV of the last conversion at 0.8 V
 at ss_cold, so VBN and VBP must stay near their present 0.7 V and 0.25 V.
 
+Comparator kickback in the sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole stage at tt gave a residue error of 2.25 % FS, worst in the
+D = +-3 regions, while the residue path (forced code, no comparators) met its
+gain. A fit of the 100 residues against the ideal separated three parts: a
+compression of the amplifier (cubic term -21 V^-2, about 8 % at a residue of
+0.5 V), a timing offset of about 40 ps, and an error of -3.0 mV in the
+residue for each code step. Held DC inputs gave the last one exactly: -3.1 mV
+at D = +1 and -9.1 mV at D = +3, with x = 0. Its cause was the comparators'
+latch clock, which rose on the same CLK edge on which se opened the top-plate
+resets. The input pairs' kickback, whose sign follows each decision, reached
+the bottom plates through the input while the top plates were still closing.
+Each comparator now delays l by two inverters (about 0.13 ns after se's fall
+at tt), and the held inputs give +1.1 mV at D = +3 and +0.4 mV at D = +1
+(stage deck, DC input, tt).
+
+Headroom
+--------
+
+The headroom bench (``make headroom``) runs the residue path at the
+mid-scale code at trim codes 0 and 31: ten zero-input conversions, then held
+inputs of +0.125, -0.125, -0.125 and +0.125 V. It reads the 404 MOSFETs of
+the amplifier, its trim lines, the bias cell and the seven bootstraps, and
+prints each one's peak |Vgs|, |Vgd| and |Vds| over the four input
+conversions, with the time it spends over 1.98 V. The figures are from the
+schematic with VCMO = 1.2 V, one headroom bench run a corner, code 0 / code 31,
+before the comparator clock delay (which does not touch these devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Residue at +-0.125 V input (V)
+     - 0.487 / 0.442
+     - 0.29 / 0.38
+     - 0.501 / 0.382
+   * - Settle check (mV)
+     - 0.35 / 0.09
+     - 0.10 / 0.08
+     - 0.06 / 0.01
+   * - Highest n gate (V)
+     - 2.22 / 2.29
+     - 1.87 / 1.98
+     - 2.35 / 2.39
+   * - Lowest p gate (V)
+     - -0.45 / -0.40
+     - -0.57 / -0.62
+     - -0.42 / -0.37
+   * - OUT at the end of a, high and low (V)
+     - 1.44, 0.91 / 1.47, 0.99
+     - 1.07, 0.74 / 1.10, 0.69
+     - 1.57, 1.03 / 1.56, 1.14
+   * - n follower Vds at the end of a, OUT high (V)
+     - 0.14 / 0.07
+     - 0.46 / 0.39
+     - 0.11 / 0.08
+   * - p follower Vds at the end of a, OUT low (V)
+     - 0.79 / 0.79
+     - 0.65 / 0.56
+     - 0.86 / 0.90
+   * - VBN, VBP (V)
+     - 0.719, 0.250 / 0.729, 0.237
+     - 0.726, 0.195 / 0.738, 0.183
+     - 0.724, 0.309 / 0.733, 0.298
+   * - Sampled Vgs - Vth, n and p (V)
+     - 0.16, 0.14 / 0.18, 0.16
+     - 0.10, 0.11 / 0.11, 0.13
+     - 0.24, 0.18 / 0.26, 0.20
+   * - Devices over 1.98 V
+     - 53
+     - 17
+     - 200
+   * - Highest |Vgs|, |Vgd|, |Vds| (V)
+     - 2.28, 2.13, 2.28
+     - 2.04, 1.92, 2.07
+     - 2.50, 2.33, 2.50
+
+Vth comes from an operating point of a copy of each MOSCAP at its sampled
+bias (0.549 and 1.050 V at tt). No pMOS drain or source sits on a gate node
+above VDD at any corner. The n gates reach 2.39 V at ff_hot, but no device on
+them goes over 1.98 V: the isolation switch, which turns off to VBN, sees at
+most 1.65 V and the trim units 0.93 V.
+
+Shared OUT at VCMO
+~~~~~~~~~~~~~~~~~~
+
+OUT shared at VCMO = 1.2 V does not hold at any corner. The p gates fall to
+-0.42 V (ff_hot), -0.45 V (tt) and -0.62 V (ss_cold), below the -0.3 V
+floor, and each carries the n+ source of its isolation switch. At the top of
+the swing the n follower runs in triode at tt and ff_hot, with 0.07 to 0.14 V
+across it, since OUT reaches 1.44 to 1.57 V against a Cdeg near 1.6 V.
+
+A higher VCMO does not cure it. At 1.35 V (tt) the p gate stays at -0.45 V
+in the first ns of a, the n follower's Vds drops to 0.06 to 0.10 V, and at
+ss_cold the p gate stays at -0.62 V. Two effects set the p gate's floor
+whatever VCMO is. At a's rise the p drain reaches Cdeg through its plain
+switch before the bootstrapped OUT switch has joined the p source to OUT, so
+the source dips to about 0.85 V and the isolated gate follows for 0.5 ns.
+Then, when the n source joins from VSS, OUT falls about 0.23 V below VCMO,
+and at ss_cold OUT's common mode ends a near 0.9 V because the p current
+outweighs the n current there.
+
+Rule 3 of the plan's headroom section therefore chooses separate outputs:
+the n followers drive a low output and the p followers a high one, which the
+next stage's split sampling capacitor averages. The schematic still shares
+OUT. The separate outputs, and supply switches that close only after the OUT
+switches are on, stand open in the pending list.
+
+Devices over 1.98 V
+~~~~~~~~~~~~~~~~~~~
+
+Most of the devices over the limit are not set by the choice of OUT:
+
+- In every bootstrap, the long-channel inverters that make the slow copy of
+  phb kick their almost unloaded nodes to 2.13 V and -0.48 V on each edge.
+  That puts up to 2.28 V (tt) and 2.50 V (ff_hot) across a device, for 0.2 to
+  0.5 ns a conversion. It is the clock generator's old failure, and it has
+  the same fix: short-channel devices into small MIM loads.
+- The cascode and pass devices of the OUT and load bootstraps reach 2.17 to
+  2.23 V at tt for about 0.02 ns, and 2.1 to 2.2 V for 0.3 to 0.7 ns at
+  ff_hot, because their gates ride near OUT + VDD.
+- The p side's set pMOS reach 2.07 V for 0.03 ns when their t nodes follow
+  the p gate below ground. The p isolation switches reach 2.00 V (tt) and
+  2.11 V (ff_hot) when they turn on at a's fall with the p gate still below
+  ground. Both go away with the p gate above the floor.
+- At ff_hot VDD is itself 1.98 V, so every rail overshoot counts: 133 of the
+  200 devices are over by less than 0.1 V. The longest are the trim lines TS
+  and TSB, which the core's set switches push up to 0.12 V past the rails for
+  1 to 2.7 ns a conversion.
+
+Input held one conversion early at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The residue-path benches placed each input step 3 ns after the sample they
+expected near 12.5 ns. The quarter counter has no reset, and its first se
+fall comes at 7.8 ns at tt but at 20.6 ns at ss_cold, 5 ns after a step, so
+every conversion held the next conversion's input. The last zero-input
+conversion then held the first real input, and the settle check read that
+step (180 mV) as drift: the "not settled" of earlier runs at ss_cold. With
+the inputs in step, the zero-input conversions at ss_cold agree within
+0.1 mV. The residue path now checks that conversion k holds input k and
+otherwise retimes its inputs once to the first sample. The gain at ss_cold is
+then 2.35 at code 0 and 3.05 at code 31 (headroom bench), so the trim does
+not reach 4.00 there.
+
 Simulation
 ----------
 

@@ -69,8 +69,7 @@ class ResiduePath:
         return "\n".join(lines), points
 
     def run(self, name, inputs, code, probes=()):
-        """Residues for INPUTS at trim CODE (one, or one a conversion); retimes the input once
-        if it steps too near a sample."""
+        """Residues for INPUTS at trim CODE (one, or one a conversion), with the held inputs."""
         for attempt in range(2):
             vbn, vbp = self.bias_levels()
             circuit, points = self._circuit(inputs, code)
@@ -88,15 +87,21 @@ class ResiduePath:
             data = measure.read_wrdata(self.session.folder / f"{name}.txt", nodes)
             instants, values = residue.conversions(data["time"], data["se"], data["d"],
                                                    data["loadp"] - data["loadn"], self.session.vdd)
-            try:
-                held = [residue.held_value(points, t) for t in instants]
-            except ValueError:
-                self.first_sample = float(instants[0])
-                continue
             if len(instants) < len(inputs):
                 raise SimulationError(f"{name}: {len(instants)} conversions for {len(inputs)} inputs")
-            return np.array(held[:len(inputs)]), values[:len(inputs)], data
-        raise SimulationError(f"{name}: the input still steps near a sampling instant")
+            # The quarter counter has no reset, so at some corners the first
+            # sample comes after the first input step. Conversion k must hold
+            # input k; otherwise the inputs are retimed once to the first
+            # sample, and later runs of this path start in step.
+            try:
+                held = np.array([residue.held_value(points, t) for t in instants[:len(inputs)]])
+            except ValueError:
+                held = None
+            if held is None or not np.allclose(held, inputs, rtol=0, atol=1e-9):
+                self.first_sample = float(instants[0])
+                continue
+            return held, values[:len(inputs)], data
+        raise SimulationError(f"{name}: the first sample or the input steps still fall out of step with the clock")
 
     def settle(self, data, count):
         """Largest change of either output between the last two of the first COUNT conversions.

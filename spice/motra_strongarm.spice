@@ -1,8 +1,19 @@
 * MOTRA StrongARM comparator with tap reference, SR latch and code flip-flop
 .subckt motra_strongarm INP INN REFP REFN l lb a ab Q QB TQ VDD VSS
 
+* latch clock delay
+* l rises on the same CLK edge on which se opens the sampler's top plates. The
+* pairs' kickback then reached the bottom plates while the top plates were
+* still closing, and since it follows the decisions it put 3 mV a code step
+* into the residue. Firing about 0.13 ns after se has fallen (tt) leaves the
+* sampled charge alone; the input moves under 3 mV in that time.
+Xdelay_n1 lw l VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay_p1 lw l VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdelay_n2 ld lw VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdelay_p2 ld lw VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * clocked tail
-Xtail tail l VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail tail ld VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * signal and reference pairs
 * 6 x 0.5 um keeps each device near 2.2 mV of threshold sigma, so the four of them
@@ -21,11 +32,11 @@ Xlatch_nr yr yl xr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58
 Xlatch_pl yl yr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xlatch_pr yr yl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reset to VDD while l is low
-Xreset_yl yl l VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreset_yr yr l VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreset_xl xl l VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreset_xr xr l VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset to VDD while ld is low
+Xreset_yl yl ld VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreset_yr yr ld VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreset_xl xl ld VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreset_xr xr ld VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output sense inverters
 * A weak pMOS puts the switching point low, so the common-mode dip of yl and yr at
