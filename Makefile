@@ -3,17 +3,28 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test signoff stage pamp trim clkgen bias budget headroom
+.PHONY: check test layout signoff stage pamp trim clkgen bias budget headroom mismatch
 
-check: test signoff
+check: test layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn amplifier core, build/layout/motra_pamp_core.gds
+layout:
+	$(PYTHON) layout/pamp_core.py
+
+# The configurations run side by side, each into its own log; both logs are
+# printed, and the target fails when either run fails.
 signoff:
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # the whole stage at one corner, printing its figures
 stage:
@@ -37,3 +48,7 @@ budget:
 # peak device voltages, gate extremes and junctions of the amplifier and its bootstraps (outside CI)
 headroom:
 	$(SIGNOFF) sim signoff/motra.toml headroom --corner $(CORNER) --out build/signoff/headroom_$(CORNER)
+
+# ten fixed-seed mismatch samples of the residue path at tt (outside CI)
+mismatch:
+	$(SIGNOFF) sim benches/mismatch.toml pamp --corner tt -j 3 --out build/signoff/mismatch

@@ -117,6 +117,32 @@ input of -0.1 V: its drain sits 0.2 V above its source with Cdeg sagged to
 ratios differ by 17 %, against the plan's 10 %. Both stay open; more Cdeg
 would keep the n follower saturated.
 
+Only the rising output integrates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A residue-path run at tt, code 0, with inputs of -0.1 and +0.1 V (residue
+path deck, side P's nodes saved) shows how the pair works in a. When ac
+joins the sources to OUT, the n sources come up from VSS and the p sources
+down from VRDP, and OUT's common mode falls from 1.18 V to about 0.96 V. At
+zero input the n and p currents then balance, and OUT moves by 7 mV over a.
+With a signal, the output that must rise does so at a near constant rate
+(0.39 V over 5.5 ns, about 40 uA into 0.6 pF), while the output that should
+fall stays within 7 mV of 0.96 V, as at zero input. The differential residue
+is therefore made by one n follower a side, and the common mode follows the
+residue's size. Three things follow from it:
+
+- The rising n follower's drain is Cdeg, which sags by 140 mV in a, so the
+  follower ends a with 0.2 V across it and leaves saturation at the top of
+  the swing. This is the compression that the stage's fit finds (cubic term
+  -21 V^-2, 8 % at a residue of 0.5 V) and that keeps THD at 38.7 dB.
+- The p gates sit at -0.29 V at zero input, because OUT's common mode
+  settles near 0.96 V, so their isolation switches conduct a little.
+- The shared OUT cannot be pre-charged to hold VCMO: the charge of the
+  sampled channels sets it.
+
+This is the measured basis of the separate-outputs choice in the headroom
+section below. It stays open.
+
 Trim range lost to the n follower's headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -424,7 +450,30 @@ conversion to the next at a constant input. The benches cap the step at
 20 %. Device bypass cut it by half more but moved a residue by 2.4 mV, so it
 is not used.
 
-The whole stage takes about 6 s of CPU a conversion and the residue path
-about 5 s at tt, against the 3 s and 1.5 s planned. Most of it is the clock
-generator's edges, which force small steps on the whole circuit. This stays
-open.
+A residue-path run of 12 conversions was taken apart at tt (code 16). Of
+its 7,655 accepted steps, 5,084 sit at the 50 ps cap, and 43 of the 62 s of
+transient go to loading about 1,480 transistor models at each of four Newton
+iterations a point. With ideal pulse clocks in place of the clock generator
+the run takes 30 % less, so a leaner clock generator cannot reach 1.5 s a
+conversion: the cap alone costs about 3.7 s. Tolerances did not help either
+(vntol and abstol saved nothing measurable; reltol 9e-4, chgtol 1e-13 and the
+gear method moved the gain by 0.6 to 3.8 %). Saving only the vectors the
+benches read cut the memory from 924 to 736 MB and left every figure the
+same; the benches now do that.
+
+The same runs showed that the residue path's gain depends on the step
+pattern by up to 1 %. Caps of 30, 40, 50 and 70 ps gave 4.104, 4.019, 4.066
+and 4.108 (tt, code 16), and the gain holds still only with a 10 ps cap or
+reltol 1e-4 (4.066), which take 1.6 to 2.8 times as long. At code 0 the
+50 ps cap reads 0.9 % low. The error builds up at the end of a, where the n
+follower leaves saturation, and at a's fall: the next stage samples on d's
+fall, about 75 ps after a's fall in the residue path, while ac still holds
+the channels on OUT and the p gates rejoin their top plates, and the residue
+moves by about 1 mV for each ps of that gap. So the integration that the
+next stage sees runs from ac's rise to d's fall rather than for a's length.
+The trim step and range figures carry errors of this size. Both stay open:
+the next stage should sample after ac has fallen, with the p gates rejoined
+after it, and the benches should then be settled at a finer step.
+
+The whole stage takes about 8 s of CPU a conversion and the residue path
+about 6 s at tt, against the 3 s and 1.5 s planned. This stays open.

@@ -16,7 +16,7 @@ exist yet.
    * - R1: a pMOSCAP gate on a shared top plate at 0.9 V cannot invert
      - serious
      - split n and p top plates, channels at fixed levels, gates reset to VBN and VBP from replicas, OUT pre-charged to VCMO
-     - pamp bench (gate levels, OUT's common mode); headroom bench not built
+     - pamp bench (gate levels, OUT's common mode); headroom bench (make headroom): the p gates reach -0.45 V at tt, open
    * - R2: plain switches near mid-rail are open at 1.62 V ss_cold
      - serious
      - bootstrapped nMOS with its pMOS where a node sits in the band; VBN, VBP, VRDP and VRDN moved out of it
@@ -53,6 +53,10 @@ exist yet.
      - moderate
      - ideal taken at the se edge less the sampler's group delay
      - benches/sampler_ac.sp inside the stage bench
+   * - The comparators' kickback reaches the sample, by 3 mV of residue a code step
+     - serious
+     - each comparator fires about 0.13 ns after se has opened the top plates
+     - stage bench (residue error of each D region)
    * - Bottom plates returned to a 0.80 V mean
      - serious
      - sampling-only units of 9 and 5.8 code units
@@ -72,15 +76,15 @@ exist yet.
    * - F2, F7, F8, F28: gate isolation
      - serious
      - plain nMOS alone (VBN near 0.7 V leaves it 0.9 V of drive), off at VBN on n gates and VSS on p gates
-     - pamp bench; headroom bench not built
+     - pamp bench; headroom bench (make headroom): no pMOS on a gate above VDD; p gates below -0.3 V at every corner, open
    * - F3: followers unbalanced and short of gain
      - serious
      - core sized from a budget of each gate node; OUT's common mode set by the replica currents
      - benches/gate_budget.py; pamp bench (gate ratios, common mode)
    * - F4: oxide stress above 1.98 V
      - moderate
-     - off level VBN on the n isolation
-     - headroom bench not built
+     - off level VBN on the n isolation; bootstrap delay nodes held by MIM loads
+     - headroom bench (make headroom): 53 devices over 1.98 V at tt, most for under 1 ns, open
    * - F5: nMOSCAP body needs a deep n-well
      - moderate
      - well junction estimates on the source nodes until the core is drawn

@@ -80,8 +80,9 @@ class ResiduePath:
                              (("gnp", vbn), ("gnn", vbn), ("gpp", vbp), ("gpn", vbp))]
                           + [f"v(xpamp.{c})={lvl}" for c, lvl in
                              (("cdnp", self.session.vdd), ("cdnn", self.session.vdd), ("cdpp", 0), ("cdpn", 0))])
-            body = (f"{circuit}\n.ic {ic}\n.option method=trap klu\n.tran 1n {stop:.4e} 0 {TMAX}\n"
-                    f".control\nrun\nwrdata {name}.txt " + " ".join(f"v({n})" for n in nodes) + "\n.endc")
+            vectors = " ".join(f"v({n})" for n in nodes)
+            body = (f"{circuit}\n.ic {ic}\n.option method=trap klu\n.save {vectors}\n"
+                    f".tran 1n {stop:.4e} 0 {TMAX}\n.control\nrun\nwrdata {name}.txt {vectors}\n.endc")
             self.session.run(name, body)
             self.runs += 1
             data = measure.read_wrdata(self.session.folder / f"{name}.txt", nodes)
@@ -150,6 +151,9 @@ def main():
         # figures at the trim code, side P
         _, settle, data = path.gain(code, "figures", probes=list(PROBES))
         print(f"settle_mv = {settle * 1e3:.5f}")
+        _, differential = residue.conversions(data["time"], data["se"], data["d"],
+                                              data["loadp"] - data["loadn"], session.vdd)
+        print(f"offset_mv = {differential[len(SETTLE) - 1] * 1e3:.4f}")
         ends = residue.edges(data["time"], data["a"], session.vdd / 2)
         starts = residue.edges(data["time"], data["a"], session.vdd / 2, falling=False)
         end = ends[-1]

@@ -57,8 +57,9 @@ def record(session, code, first_sample, levels, settle=SETTLE, samples=SAMPLES):
     starts += [(f"xstage.xpamp.{n}", session.vdd) for n in ("cdnp", "cdnn")]
     starts += [(f"xstage.xpamp.{n}", 0.0) for n in ("cdpp", "cdpn")]
     lines.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in starts))
-    lines += [".option method=trap klu", f".tran 1n {stop:.4e} 0 {TMAX}", ".control", "run",
-              "wrdata stage.txt " + " ".join(f"v({n})" for n in nodes) + " " + " ".join(currents), ".endc"]
+    vectors = " ".join(f"v({n})" for n in nodes) + " " + " ".join(currents)
+    lines += [".option method=trap klu", f".save {vectors}", f".tran 1n {stop:.4e} 0 {TMAX}", ".control", "run",
+              f"wrdata stage.txt {vectors}", ".endc"]
     session.run("stage", "\n".join(lines), minutes=40)
     data = measure.read_wrdata(session.folder / "stage.txt", nodes + currents)
     return data, start, frequency

@@ -4,6 +4,15 @@
 Xcore gnp gpp gnn gpn dnp dpp dnn dpn snp spp snn spn cdnp cdpp cdnn cdpn
 + ts0 ts1 ts2 ts3 ts4 tsb0 tsb1 tsb2 tsb3 tsb4 tv0 tv1 tv2 tv3 tv4 gop gon VBN VBP VDD VSS motra_pamp_core
 
+* well junction estimate of the core
+* The nMOSCAPs sit in a p-well over a deep n-well at VDD, each pMOSCAP in its
+* own n-well on its source. Both junctions load the source, which is OUT in a.
+* They are kept here because the drawn core can hold no ideal element.
+Cwell_np snp VDD 30f
+Cwell_nn snn VDD 30f
+Cwell_pp spp VSS 35f
+Cwell_pn spn VSS 35f
+
 * gate isolation phase
 * The gates stay isolated from a's rise until ac has fallen, so the next stage
 * has taken its sample before a gate rejoins its top plate.

@@ -13,14 +13,6 @@ Xmos_nn DNN GNN SNN SNN sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.5
 Xmos_pp DPP GPP SPP SPP sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Xmos_pn DPN GPN SPN SPN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* well junction estimate
-* The nMOSCAPs sit in a p-well over a deep n-well at VDD, each pMOSCAP in its
-* own n-well on its source. Both junctions load the source, which is OUT in a.
-Cwell_np SNP VDD 30f
-Cwell_nn SNN VDD 30f
-Cwell_pp SPP VSS 35f
-Cwell_pn SPN VSS 35f
-
 * Cdeg supply capacitors
 * 2 pF: the n follower's 60 fC a cycle sags it by about 30 mV
 XCdeg_np CDNP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
