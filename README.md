@@ -23,51 +23,62 @@ sample.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names
-the run that made it. `signoff run` ends in SIGNOFF OPEN while rows stand in
+Every figure names the run that made it and whether it comes from the
+schematic or the extracted core. The stage benches simulate the schematic;
+the drawn core is checked by DRC, LVS and extraction in its own
+configuration. `signoff run` ends in SIGNOFF OPEN while rows stand in
 signoff/pending; only SIGNOFF PASS is signed off.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|
-| Whole stage, code error (1 LSB) | 1 LSB (a) | not settled | 1 LSB | schematic, stage bench |
-| Whole stage, residue error (2 % FS) | 2.25 % (a) | not settled | 14.2 % | schematic, stage bench |
-| Power (1.2 mW at tt) | 0.72 mW (a) | | 0.97 mW | schematic, stage bench, every supply and reference source |
-| Trimmed gain (3.94 to 4.06) | 3.994 (code 20) | not settled | 4.005 (code 6) | schematic, trim bench |
-| Largest trim step (1.5 %) | 1.99 % | not settled | 3.11 % | schematic, trim bench |
-| Trim range margin (0 % or more) | -9.4 % | not settled | -25.5 % | schematic, trim bench |
-| Gain over -20 to 85 C at the 27 C code (4 %) | 9.5 % (4.09, 4.03, 3.62) | | | schematic, tempco bench |
-| THD at 0.8 Vppd, mid-scale code (42 dB) | 38.7 dB | not settled | 32.2 dB | schematic, thd bench |
-| Test-mode gain against direct gain (1 %) | 1.12 % | not settled | 1.65 % | schematic, testmode bench |
-| Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 |
+| Whole stage, code error (1 LSB) | 1 LSB (a) | (b) | 1 LSB (c) | schematic, stage bench |
+| Whole stage, residue error (2 % FS) | 1.55 % (a) | (b) | 14.2 % (c) | schematic, stage bench |
+| Power (1.2 mW at tt) | 0.74 mW (a) | | 0.97 mW (c) | schematic, stage bench, every supply and reference source |
+| Trimmed gain (3.94 to 4.06) | 3.994 (code 20) (c) | 2.35 to 3.05 over the codes (d) | 4.005 (code 6) (c) | schematic, trim bench |
+| Largest trim step (1.5 %) | 1.99 % (c) | | 3.11 % (c) | schematic, trim bench |
+| Trim range margin (0 % or more) | -9.4 % (c) | | -25.5 % (c) | schematic, trim bench |
+| Gain over -20 to 85 C at the 27 C code (4 %) | 9.5 % (4.09, 4.03, 3.62) (c) | | | schematic, tempco bench |
+| THD at 0.8 Vppd, mid-scale code (42 dB) | 38.7 dB (c) | | 32.2 dB (c) | schematic, thd bench |
+| Test-mode gain against direct gain (1 %) | 1.12 % (c) | | 1.65 % (c) | schematic, testmode bench |
+| Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16, block runs |
 | Threshold yield at ss_cold (39 of 40) | | 40 of 40, worst 30.5 mV | | schematic, thresholds bench, 40 fixed-seed samples, block run |
+| Amplifier gain at tt, code 0 | 4.03 schematic, 2.45 extracted | | | one residue-path run each |
+| Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | `signoff run signoff/motra_pamp.toml --only drc,lvs,pex` |
 
-The figures come from one whole run of `make check` in a clean clone (stage,
-trim, tempco, thd and testmode benches), except the noise figures, which come
-from block runs of the noise bench at each corner. (a) In the whole run the
-stage bench at tt stopped on its settle check (5.6 mV), because the stage
-deck did not start its floating nodes from the bias levels as the
-residue-path deck does. With that start added, the same bench run alone at tt
-(trim code 0, found by its search in the whole run) settled to 0.58 mV and
-gave these figures. "Not settled" means that
-the bench stopped because its zero-input conversions at ss_cold still moved
-by 180 mV: the amplifier does not reach a steady state there yet. Every row
-stands in signoff/pending with its reason.
+(a) The stage bench run alone at tt (`make stage`), with the comparators'
+latch delayed behind the sampler's top-plate switches. (b) Not rerun since
+the residue path's inputs were put in step with the first sample; the gain
+there lies below the trim's reach. (c) The last whole run of `make check`,
+before the comparator delay; at ss_cold every bench then stopped on a bench
+timing error (design notes, section Headroom). (d) The headroom bench at
+codes 0 and 31. Every row stands in signoff/pending with its reason.
+
+The drawn core is 150.5 x 76.4 um (11,497 um2). Its extraction holds
+1,392 fF of wiring and junction capacitance, and on the gate nodes it costs
+about 40 % of the gain, so the floorplan must be tightened before the stage
+benches move to it.
+
+![amplifier core layout](doc/pamp_core_layout.png)
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make check` | pytest on the measurement code, then `signoff run` whole on every configuration in signoff/, then prints signoff/pending |
+| `make check` | pytest on the measurement code, the drawn core, then `signoff run` whole on every configuration in signoff/ (side by side), then prints signoff/pending |
 | `make stage` | the whole stage at tt (`CORNER=ss_cold` or `ff_hot` for the others): trim search, then 100 conversions of a coherent sine |
 | `make pamp` | the residue path at the mid-scale forced code: trim search, gate ratios, OUT's common mode, Cdeg sag, carry-over, gain with a 0.5 ns shorter a |
 | `make trim` | gain at all 32 trim codes |
 | `make clkgen`, `make bias` | the clock generator's phases and gaps, the bias cell's currents and start-up |
 | `make budget` | the capacitance budget of the amplifier's gate nodes at tt |
+| `make layout` | draws the amplifier core into build/layout/motra_pamp_core.gds (klayout.db) |
+| `make headroom` | peak Vgs, Vgd and Vds of every amplifier and bootstrap device, gate extremes (outside CI) |
+| `make mismatch` | ten fixed-seed mismatch samples of the residue path at tt (outside CI) |
 
 ## Tools
 
-ngspice 45, Python 3 with numpy, scipy and pytest, GNU make, and the machine's
-sign-off command `signoff`, which judges every row. Only a last line of
+ngspice 45, Python 3 with numpy, scipy, pytest and the klayout module, GNU
+make, and the machine's sign-off command `signoff`, which judges every row and
+runs Magic, netgen and KLayout for the drawn core's DRC, LVS and extraction. Only a last line of
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list. The SKY130 kit is read from $PDK_ROOT.
 
@@ -87,7 +98,10 @@ figure is longer than on an idle machine.
 | noise | about 2 min | one residue-path run and two .noise runs |
 | pamp | about 10 min | trim search and the amplifier figures |
 
-A residue-path conversion costs about 7 s and a whole-stage conversion about
-8 s, against the 1.5 s and 3 s planned, because the clock generator's edges
-set the time step of the whole circuit (design notes, section Simulation).
-A whole `make check` took about 40 minutes on 8 cores.
+A residue-path conversion costs about 6 s and a whole-stage conversion about
+8 s, against the 1.5 s and 3 s planned. Most steps sit at the 50 ps cap that
+times the clock edges, and the clock generator's own share is about 30 %
+(design notes, section Simulation). The stage bench alone at tt took 22 min
+of CPU (1,346 s of it in ngspice). A whole `make check` took about 54
+minutes on 8 cores before the planted stage fault was added, which reruns
+the stage bench at tt.
