@@ -425,6 +425,21 @@ Most of the devices over the limit are not set by the choice of OUT:
   and TSB, which the core's set switches push up to 0.12 V past the rails for
   1 to 2.7 ns a conversion.
 
+Bootstrap delay nodes
+~~~~~~~~~~~~~~~~~~~~~
+
+Short devices into 3 x 3 um MIM loads give the bootstrap's late ground the
+same 0.5 ns (0.53 ns before) with the delay nodes within 10 mV of the rails,
+in a block deck of one bootstrap at tt. In the whole stage at tt the same
+change raised the residue path's gain at code 0 from 4.032 to 4.062, and the
+residue error rose from 1.55 to 2.07 % FS (stage bench run alone, both
+times at code 0). The stage's residue error is that sensitive because the
+trim cannot go below code 0 at tt and because the compression (cubic term
+-21 V^-2) leaves only a narrow band of chord gains, about 4.02 to 4.05, in
+which the largest error stays under 2 %. The change is held back until the
+gain is centred in the trim's range and the compression is lower, and the
+overshoot stays open in the pending list.
+
 Input held one conversion early at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -439,6 +454,40 @@ the inputs in step, the zero-input conversions at ss_cold agree within
 otherwise retimes its inputs once to the first sample. The gain at ss_cold is
 then 2.35 at code 0 and 3.05 at code 31 (headroom bench), so the trim does
 not reach 4.00 there.
+
+Mismatch
+--------
+
+``make mismatch`` runs the pamp bench at tt on ten fixed-seed mismatch
+samples (benches/mismatch.toml, outside CI). The run below was made with the
+bootstrap delay-node change that is now held back, so its nominal gain at
+code 0 is 4.061 rather than 4.032.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Range
+   * - Trimmed gain
+     - 4.101
+     - 0.086
+     - 3.991 to 4.218
+   * - Output offset at zero input (mV, differential)
+     - -1.1
+     - 3.9
+     - -6.8 to +5.2
+   * - n and p gate ratios
+     - 6.47 and 7.61
+     -
+     - 6.37 to 6.57 and 7.36 to 7.81
+
+Six of the ten samples land outside 3.94 to 4.06, all above it, because the
+search stops at code 0 (five samples) or code 1 while code 0's gain spreads
+from 3.99 to 4.24. The trim must reach at least 5 % below the nominal gain
+at tt to cover mismatch alone. The offset, 6.8 mV at most at the output, is
+1.7 mV at the input, well inside the redundancy.
 
 Simulation
 ----------

@@ -83,7 +83,7 @@ exist yet.
      - benches/gate_budget.py; pamp bench (gate ratios, common mode)
    * - F4: oxide stress above 1.98 V
      - moderate
-     - off level VBN on the n isolation; bootstrap delay nodes held by MIM loads
+     - off level VBN on the n isolation
      - headroom bench (make headroom): 53 devices over 1.98 V at tt, most for under 1 ns, open
    * - F5: nMOSCAP body needs a deep n-well
      - moderate

@@ -21,14 +21,10 @@ XMcharge top pump2 VDD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 * Mfollow until G has fallen, which pulls a high-impedance IN such as OUT down.
 XMground bottom phb ground_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMground_late ground_mid phb_late OFF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Short devices into about 20 fF of MIM give the 0.5 ns; long devices on bare
-* nodes had kicked them to 2.1 V and -0.45 V through their own gate capacitance.
-Xlate1_p phb_mid phb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xlate1_n phb_mid phb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XClate1 phb_mid VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-Xlate2_p phb_late phb_mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xlate2_n phb_late phb_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XClate2 phb_late VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xlate1_p phb_mid phb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlate1_n phb_mid phb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlate2_p phb_late phb_mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlate2_n phb_late phb_mid VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * boost onto the gate while on
 * pass device: rises G through 100 fF in about 0.1 ns
