@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test layout signoff stage pamp trim clkgen bias budget headroom mismatch
+.PHONY: check test layout signoff stage pamp trim clkgen bias budget headroom mismatch crossings
 
 check: test layout signoff
 	@echo "== signoff/pending"
@@ -52,3 +52,16 @@ headroom:
 # ten fixed-seed mismatch samples of the residue path at tt (outside CI)
 mismatch:
 	$(SIGNOFF) sim benches/mismatch.toml pamp --corner tt -j 3 --out build/signoff/mismatch
+
+CROSSINGS := ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
+
+# block benches at the four crossing corners (outside CI); thresholds once,
+# without mismatch. A failed bench does not stop the others, and the target
+# fails at the end.
+crossings:
+	@status=0; for corner in $(CROSSINGS); do \
+	  for bench in clkgen bias strongarm sampler pamp; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --out build/signoff/crossings_$${bench}_$$corner || status=1; \
+	  done; \
+	  $(SIGNOFF) sim benches/crossings.toml thresholds --corner $$corner --samples 0 --out build/signoff/crossings_thresholds_$$corner || status=1; \
+	done; exit $$status

@@ -73,6 +73,7 @@ benches move to it.
 | `make layout` | draws the amplifier core into build/layout/motra_pamp_core.gds (klayout.db) |
 | `make headroom` | peak Vgs, Vgd and Vds of every amplifier and bootstrap device, gate extremes (outside CI) |
 | `make mismatch` | ten fixed-seed mismatch samples of the residue path at tt (outside CI) |
+| `make crossings` | the block benches at four crossing corners (outside CI), results in doc/crossings.rst |
 
 ## Tools
 
