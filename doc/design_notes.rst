@@ -524,5 +524,18 @@ The trim step and range figures carry errors of this size. Both stay open:
 the next stage should sample after ac has fallen, with the p gates rejoined
 after it, and the benches should then be settled at a finer step.
 
+A first try at that order was made on the pamp bench, outside the tree:
+d held on until a late copy of ac had fallen, s waiting for d, and the p
+gates rejoined on NOR(a, ac). The clock generator's bench still passed at
+every corner with a's length unchanged, and the converged gain at code 16
+rose from 4.10 to 4.30 at tt and from 2.83 to 2.96 at ss_cold. But the OUT
+switches then open while the next stage still samples, and their turn-off
+charge pulled the next stage's common mode down by 0.13 to 0.29 V and its
+differential by up to 8 %. The p gate still fell to -0.45 V (tt) after a,
+and the step-pattern spread stayed at 1 to 3 % (9.5 % at ss_cold), since it
+builds during the integration itself. Converged runs (reltol 1e-4, or a
+10 ps cap) agreed within 0.15 % at about 1.8 times the CPU. The order change
+is not taken into the tree.
+
 The whole stage takes about 8 s of CPU a conversion and the residue path
 about 6 s at tt, against the 3 s and 1.5 s planned. This stays open.
