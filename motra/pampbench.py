@@ -83,7 +83,8 @@ class ResiduePath:
             vectors = " ".join(f"v({n})" for n in nodes)
             body = (f"{circuit}\n.ic {ic}\n.option method=trap klu\n.save {vectors}\n"
                     f".tran 1n {stop:.4e} 0 {TMAX}\n.control\nrun\nwrdata {name}.txt {vectors}\n.endc")
-            self.session.run(name, body)
+            # about 25 s of CPU a conversion on a loaded machine, 20 minutes at least
+            self.session.run(name, body, minutes=max(20, len(inputs) // 2))
             self.runs += 1
             data = measure.read_wrdata(self.session.folder / f"{name}.txt", nodes)
             instants, values = residue.conversions(data["time"], data["se"], data["d"],
