@@ -31,27 +31,25 @@ signoff/pending; only SIGNOFF PASS is signed off.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|
-| Whole stage, code error (1 LSB) | 1 LSB (a) | (b) | 1 LSB (c) | schematic, stage bench |
-| Whole stage, residue error (2 % FS) | 1.55 % (a) | (b) | 14.2 % (c) | schematic, stage bench |
-| Power (1.2 mW at tt) | 0.74 mW (a) | | 0.97 mW (c) | schematic, stage bench, every supply and reference source |
-| Trimmed gain (3.94 to 4.06) | 3.994 (code 20) (c) | 2.35 to 3.05 over the codes (d) | 4.005 (code 6) (c) | schematic, trim bench |
-| Largest trim step (1.5 %) | 1.99 % (c) | | 3.11 % (c) | schematic, trim bench |
-| Trim range margin (0 % or more) | -9.4 % (c) | | -25.5 % (c) | schematic, trim bench |
-| Gain over -20 to 85 C at the 27 C code (4 %) | 9.5 % (4.09, 4.03, 3.62) (c) | | | schematic, tempco bench |
-| THD at 0.8 Vppd, mid-scale code (42 dB) | 38.7 dB (c) | | 32.2 dB (c) | schematic, thd bench |
-| Test-mode gain against direct gain (1 %) | 1.12 % (c) | | 1.65 % (c) | schematic, testmode bench |
-| Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16, block runs |
-| Threshold yield at ss_cold (39 of 40) | | 40 of 40, worst 30.5 mV | | schematic, thresholds bench, 40 fixed-seed samples, block run |
+| Whole stage, code error (1 LSB) | 1 LSB | 1 LSB | 1 LSB | schematic, stage bench (a) |
+| Whole stage, residue error (2 % FS) | 1.55 % | 12.6 % (code 31) | 11.0 % (code 30) | schematic, stage bench (a) |
+| Power (1.2 mW at tt) | 0.74 mW | 0.62 mW | 0.99 mW | schematic, stage bench, every supply and reference source (a) |
+| Gain at the trim code found (3.94 to 4.06) | 4.03 (code 0) | 3.17 (code 31) | 3.08 (code 30) | schematic, the stage bench's search (a) |
+| Largest trim step (1.5 %) | 1.99 % | | 3.11 % | schematic, trim bench (b) |
+| Trim range margin (0 % or more) | -9.4 % | | -25.5 % | schematic, trim bench (b) |
+| Gain over -20 to 85 C at the 27 C code (4 %) | 9.5 % (4.09, 4.03, 3.62) | | | schematic, tempco bench (b) |
+| THD at 0.8 Vppd, mid-scale code (42 dB) | 38.7 dB | 31.5 dB | 32.2 dB | schematic, thd bench (a) |
+| Test-mode gain against direct gain (1 %) | 1.12 % | 2.49 % | 1.65 % | schematic, testmode bench (a) |
+| Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 (a) |
+| Threshold yield at ss_cold (39 of 40) | | 40 of 40, worst 28.5 mV | | schematic, thresholds bench, 40 fixed-seed samples (a) |
 | Amplifier gain at tt, code 0 | 4.03 schematic, 2.45 extracted | | | one residue-path run each |
-| Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | `signoff run signoff/motra_pamp.toml --only drc,lvs,pex` |
+| Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | `make check`, drawn configuration (a) |
 
-(a) The stage bench run alone at tt (`make stage`), with the comparators'
-latch delayed behind the sampler's top-plate switches. (b) Not rerun since
-the residue path's inputs were put in step with the first sample; the gain
-there lies below the trim's reach. (c) The last whole run of `make check`,
-before the comparator delay; at ss_cold every bench then stopped on a bench
-timing error (design notes, section Headroom). (d) The headroom bench at
-codes 0 and 31. Every row stands in signoff/pending with its reason.
+(a) One whole run of `make check` in a clean clone, with the comparators'
+latch delayed behind the sampler's top-plate switches. (b) The whole run
+before it; in the last one the trim and tempco benches ran past their
+time-outs on a machine loaded by other runs, and their time-outs have since
+been raised. Rows still unmet stand in signoff/pending with their reasons.
 
 The drawn core is 150.5 x 76.4 um (11,497 um2). Its extraction holds
 1,392 fF of wiring and junction capacitance, and on the gate nodes it costs
