@@ -43,6 +43,7 @@ signoff/pending; only SIGNOFF PASS is signed off.
 | Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 (a) |
 | Threshold yield at ss_cold (39 of 40) | | 40 of 40, worst 28.5 mV | | schematic, thresholds bench, 40 fixed-seed samples (a) |
 | Amplifier gain at tt, code 0 | 4.03 schematic, 2.45 extracted | | | one residue-path run each |
+| Drawn configuration's pamp bench (3.94 to 4.06) | 3.29 (code 31) | 2.25 (code 31) | 3.51 (code 31) | extracted core with the other cells' schematics, stand-alone run of signoff/motra_pamp.toml |
 | Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | `make check`, drawn configuration (a) |
 
 (a) One whole run of `make check` in a clean clone, with the comparators'
@@ -103,4 +104,6 @@ times the clock edges, and the clock generator's own share is about 30 %
 (design notes, section Simulation). The stage bench alone at tt took 22 min
 of CPU (1,346 s of it in ngspice). A whole `make check` took about 54
 minutes on 8 cores before the planted stage fault was added, which reruns
-the stage bench at tt.
+the stage bench at tt. The last whole run took 96 minutes on a machine
+shared with other runs, of which the motra spec check took 70 and the
+planted stage fault 25.
