@@ -455,6 +455,34 @@ otherwise retimes its inputs once to the first sample. The gain at ss_cold is
 then 2.35 at code 0 and 3.05 at code 31 (headroom bench), so the trim does
 not reach 4.00 there.
 
+Drawn core
+----------
+
+The core drawn by layout/pamp_core.py passes DRC and LVS, but its
+extraction holds 1,392 fF, of which 32 fF sits on each n gate and 44 fF on
+each p gate, about half of it to fixed nodes through the long channel
+tracks. One residue-path run at tt, code 0, gave 2.45 with the extracted
+core against 4.03 with the schematic, and the drawn configuration's pamp
+bench tops out at code 31 with 3.29 (tt), 2.25 (ss_cold) and 3.51 (ff_hot).
+Its cause is the floorplan: every fixed femtofarad on a gate costs gain, so
+the gate nets must be short and shielded from the rails. The stage benches
+stay on the schematic core until that is done.
+
+Crossings
+---------
+
+``make crossings`` (doc/crossings.rst) found two failures of the residue
+path. At ff, 85 C, 1.62 V, Cdeg sags 245 mV to 1.38 V while OUT's common mode
+stays near 1.2 V, so the rising n follower ends a with about 0.1 V across it.
+Its gate ratio falls to 2.8 and the gain to 1.65 at best. At ss, -20 C with
+low passives, the bias currents rise, VBP falls to 0.14 V, and the p gates
+reach -0.63 V, where their isolation switches conduct, so the gain is 1.39
+to 1.51. Both come from the shared OUT and stay open with the separate
+outputs. The StrongARM block deck failed its own resolution measure,
+because it toggles +-1 mV around the ideal threshold while the comparator's
+offset is -2.3 to -4.5 mV. That is a fault of the deck, which should toggle
+around the threshold its own offset search finds.
+
 Mismatch
 --------
 
