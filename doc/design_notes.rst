@@ -399,9 +399,57 @@ outweighs the n current there.
 
 Rule 3 of the plan's headroom section therefore chooses separate outputs:
 the n followers drive a low output and the p followers a high one, which the
-next stage's split sampling capacitor averages. The schematic still shares
-OUT. The separate outputs, and supply switches that close only after the OUT
-switches are on, stand open in the pending list.
+next stage's split sampling capacitor averages. A first cut of it made both
+gate excursions and the gain worse (next section), so the schematic still
+shares OUT.
+
+Separate outputs tried
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut split each output in two. Each follower's source joined its own
+half through its own bootstrapped switch, and each half drove 0.2 pF of the
+next stage's capacitor. The residue was the mean of the two halves. The n
+halves were pre-charged through the bootstrapped VCMO switch and the p halves
+through a plain pMOS. The core was unchanged, and the bias was varied through
+the replica sizes. The figures come from residue-path runs of the schematic at
+tt (inputs of +-0.1 V after ten settling conversions, scratch decks that are
+not part of the project).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Outputs, pre-charge (n / p halves), VBN and VBP
+     - Gain, codes 0 and 31
+     - Highest n gate, lowest p gate (V)
+   * - shared OUT at 1.2 V, 0.72 and 0.25 V (as built)
+     - 4.03, 3.62
+     - 2.22, -0.45
+   * - separate, 1.2 / 1.45 V, 0.72 and 0.25 V
+     - 2.46, 0.93
+     - 2.35, -0.56
+   * - separate, 1.2 / 1.45 V, replicas 16/2 and 128/2 (0.67 and 0.30 V)
+     - 2.75, 2.53
+     - 2.20, -0.35
+   * - separate, 1.2 / 1.45 V, replicas 32/2 and 256/2 (0.62 and 0.35 V)
+     - 1.93, 2.83
+     - 1.94, -0.20
+   * - separate, 0.9 / 1.8 V, 0.72 and 0.25 V
+     - 3.13, not run
+     - 2.31, -0.40
+   * - separate, 0.9 / 1.45 V, 0.72 and 0.25 V
+     - 3.11, not run
+     - 2.30, -0.56
+
+On a shared OUT the n and p overlap currents cancel, and only their
+difference moves the output. On a half of its own, each follower integrates
+its whole overlap current. At zero input the n halves rose by 0.3 to 0.65 V
+over a and the p halves fell by 0.4 to 0.6 V. The isolated gates follow their
+sources, so the gates went further out than on the shared OUT. Less overlap
+current narrowed that motion, but the gain fell with it (1.93 with VBN at
+0.62 V) and the trim reversed its direction between the bias points. The
+split would need a core designed for it, with far less overlap current and a
+gain taken from the gate ratios rather than from the integration. That was
+not attempted. The shared OUT stays, and so do its headroom failures.
 
 Devices over 1.98 V
 ~~~~~~~~~~~~~~~~~~~
