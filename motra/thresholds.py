@@ -81,19 +81,10 @@ def _period(times, label):
 
 # Comparator thresholds
 
-def comparator_decisions(record, supply, stairs, start=None, settle=1e-9, tolerance=1e-4):
-    """Input at each decision (l rising) and the code registered from it on a.
-
-    record holds time, vid, l, a and tq1..tq6. Decisions up to start are
-    left out, by default the first one, which is made from the operating
-    point. Every stair of the planned input must be decided at least
-    once, so a truncated record fails. The input must hold still from 0.3 ns
-    before l rises until settle after it.
-    """
+def _decisions(record, supply, start, settle, tolerance):
     names = ["vid", "l", "a"] + [f"tq{k}" for k in range(1, COMPARATORS + 1)]
     time, waves = _record(record, names)
     supply = _scalar("supply", supply, positive=True)
-    stairs = _vector("stairs", stairs)
     settle = _scalar("settle", settle, positive=True)
     tolerance = _scalar("tolerance", tolerance, positive=True)
 
@@ -116,6 +107,36 @@ def comparator_decisions(record, supply, stairs, start=None, settle=1e-9, tolera
         when = l_rises[moved][0]
         raise ValueError(f"vid moved while the comparators decided at {when * 1e9:.2f} ns")
 
+    reads = a_rises + period / 2
+    bits = np.array([_logic(f"tq{k}", np.interp(reads, time, waves[f"tq{k}"]), supply, reads)
+                     for k in range(1, COMPARATORS + 1)]).T.reshape(-1, COMPARATORS)
+    return l_rises, before, bits
+
+
+def decisions_so_far(record, supply, start=None, settle=1e-9, tolerance=1e-4):
+    """Input at each decision (l rising) whose code on a can be read yet.
+
+    record holds time, vid, l, a and tq1..tq6. Decisions up to start are
+    left out, by default the first one, which is made from the operating
+    point. The input must hold still from 0.3 ns before l rises until
+    settle after it.
+    """
+    _, before, bits = _decisions(record, supply, start, settle, tolerance)
+    return before, bits
+
+
+def comparator_decisions(record, supply, stairs, start=None, settle=1e-9, tolerance=1e-4):
+    """Input at each decision and its registered code, as decisions_so_far.
+
+    Every stair of the planned input must be decided at least once, so a
+    truncated record fails.
+    """
+    stairs = _vector("stairs", stairs)
+    l_rises, before, bits = _decisions(record, supply, start, settle, tolerance)
+    tolerance = _scalar("tolerance", tolerance, positive=True)
+    if before.size == 0:
+        raise ValueError("no decision in the record")
+
     nearest = np.abs(before[:, None] - stairs[None, :])
     if np.any(nearest.min(axis=1) > tolerance):
         when = l_rises[nearest.min(axis=1) > tolerance][0]
@@ -124,10 +145,6 @@ def comparator_decisions(record, supply, stairs, start=None, settle=1e-9, tolera
     if missing.size:
         raise ValueError(f"{missing.size} of {stairs.size} stairs never decided, "
                          f"from {stairs[missing[0]] * 1e3:.1f} mV on")
-
-    reads = a_rises + period / 2
-    bits = np.array([_logic(f"tq{k}", np.interp(reads, time, waves[f"tq{k}"]), supply, reads)
-                     for k in range(1, COMPARATORS + 1)]).T
     return before, bits
 
 
@@ -180,18 +197,131 @@ def brackets(vid, bits):
     return below, above
 
 
-def refined_stairs(below, above, step):
-    """Inputs step apart inside every clean bracket, for the next, finer pass."""
-    below = np.asarray(below, dtype=float)
-    above = np.asarray(above, dtype=float)
-    step = _scalar("step", step, positive=True)
+# Threshold search
 
-    stairs = []
-    for low, high in zip(below, above):
-        if np.isfinite(low) and np.isfinite(high) and high - low > 1.5 * step:
-            count = int(round((high - low) / step))
-            stairs.extend(low + step * np.arange(1, count))
-    return np.sort(np.array(stairs))
+# Every probe lies on the 2 mV grid of the earlier full ramps (even mV from
+# -360 to +360 mV), so a bracket found here is one those ramps could find.
+GRID = 0.002
+SPAN = 0.360
+RING = 0.016
+
+
+def _grid_units(vid, grid):
+    units = np.round(vid / grid)
+    if np.any(np.abs(units * grid - vid) > 1e-4):
+        raise ValueError("vid: input off the search grid")
+    return units.astype(int)
+
+
+def _bracket_error(low, ideal, end):
+    # error in grid units if the threshold lies between low and low + 1
+    if low < -end:
+        return -end - ideal
+    if low >= end:
+        return end - ideal
+    return low + 0.5 - ideal
+
+
+def _search_state(vid, bits, ideal, grid, span):
+    vid = _vector("vid", vid) if np.size(vid) else np.zeros(0)
+    ideal = _vector("ideal", ideal)
+    grid = _scalar("grid", grid, positive=True)
+    span = _scalar("span", span, positive=True)
+    bits = np.asarray(bits).reshape(vid.size, -1) if vid.size else np.zeros((0, ideal.size), dtype=bool)
+    if bits.shape != (vid.size, ideal.size) or bits.dtype != bool:
+        raise ValueError(f"bits: expected {vid.size} x {ideal.size} booleans, got {bits.shape} {bits.dtype}")
+
+    units = _grid_units(vid, grid)
+    end = int(round(span / grid))
+    states = []
+    for k, target in enumerate(ideal / grid):
+        low, high = units[~bits[:, k]], units[bits[:, k]]
+        below = int(low.max()) if low.size else -end - 1
+        above = int(high.min()) if high.size else end + 1
+        state = {"ideal": target, "below": below, "above": above}
+        if below >= above:
+            ends = np.array([below, above]) - target
+            state["error"] = float(ends[np.argmax(np.abs(ends))])
+        elif above - below == 1:
+            state["error"] = _bracket_error(below, target, end)
+        else:
+            state["worst"] = max(abs(_bracket_error(below, target, end)),
+                                 abs(_bracket_error(above - 1, target, end)))
+            state["closed"] = -end <= below and above <= end
+        states.append(state)
+    return states, end
+
+
+def _open(states):
+    settled = [abs(state["error"]) for state in states if "error" in state]
+    worst = max(settled) if settled else -np.inf
+    return [k for k, state in enumerate(states)
+            if "error" not in state and not (state["closed"] and state["worst"] <= worst)]
+
+
+def worst_error_found(vid, bits, ideal=THRESHOLDS, grid=GRID, span=SPAN):
+    """True once the decisions fix the largest threshold error to the grid.
+
+    The comparator with the largest error must have a bracket one grid step
+    wide (or be past the end of the span), and every other comparator must
+    be bracketed so that its error can be no larger.
+    """
+    states, _ = _search_state(vid, bits, ideal, grid, span)
+    return not _open(states)
+
+
+def _probe_in(low, high, ideal, ring, end):
+    centre = int(round(ideal))
+    if low < centre < high:
+        probe = centre
+    elif centre >= high:
+        probe = int(round(ideal - max(2 * (ideal - high), ring)))
+        if probe <= low:
+            probe = (low + high) // 2
+    else:
+        probe = int(round(ideal + max(2 * (low - ideal), ring)))
+        if probe >= high:
+            probe = (low + high) // 2
+    return min(max(probe, low + 1, -end), high - 1, end)
+
+
+def next_probe(vid, bits, pending, ideal=THRESHOLDS, grid=GRID, span=SPAN, ring=RING):
+    """Input for the next stair of the threshold search, or None once done.
+
+    vid and bits are the decisions read so far, and pending holds the stairs
+    already planned whose decisions are still on their way. The search
+    starts at each ideal, steps out by ring and then twice as far each time,
+    and bisects once a threshold is bracketed. The comparator with the
+    fewest pending probes and the largest possible error goes first, so all
+    six share the stairs while their decisions are in flight.
+    """
+    states, end = _search_state(vid, bits, ideal, grid, span)
+    ring = _scalar("ring", ring, positive=True) / grid
+    pending = _grid_units(np.atleast_1d(np.asarray(pending, dtype=float)), grid)
+    remaining = _open(states)
+    if not remaining:
+        return None
+
+    # a pending probe counts against the comparator whose ideal is nearest
+    targets = np.array([state["ideal"] for state in states])
+    aimed = np.argmin(np.abs(pending[:, None] - targets[None, :]), axis=1) if pending.size else pending
+
+    choices = []
+    for k in remaining:
+        state = states[k]
+        below, above, target = state["below"], state["above"], state["ideal"]
+        cuts = sorted(set(int(p) for p in pending if below < p < above))
+        points = [below, *cuts, above]
+        segments = [(low, high) for low, high in zip(points[:-1], points[1:]) if high - low >= 2]
+        if not segments:
+            continue
+        low, high = min(segments, key=lambda segment: (
+            max(segment[0] - target, target - segment[1], 0.0), segment[0] - segment[1]))
+        choices.append((int(np.sum(aimed == k)), -state["worst"], k, _probe_in(low, high, target, ring, end)))
+    if not choices:
+        # every open bracket waits on a probe in flight
+        return float(pending[-1] * grid)
+    return float(min(choices)[3] * grid)
 
 
 # Sub-DAC levels

@@ -90,28 +90,6 @@ def test_ramp_at_any_counter_phase():
         assert th.threshold_errors(vid, bits) == pytest.approx(expected_errors(true, COARSE), abs=1e-9)
 
 
-def test_refined_passes_narrow_each_bracket_to_the_last_step():
-    true = THRESHOLDS + OFFSETS
-    coarse = -0.360 + 0.024 * np.arange(31)
-    vid, bits = th.comparator_decisions(ramp_record(true, coarse), SUPPLY, coarse, start=2 * PERIOD)
-    for step in (0.006, 0.002):
-        stairs = th.refined_stairs(*th.brackets(vid, bits), step)
-        assert stairs.size == 6 * (3 if step == 0.006 else 2)
-        more_vid, more_bits = th.comparator_decisions(ramp_record(true, stairs), SUPPLY, stairs, start=2 * PERIOD)
-        vid, bits = np.r_[vid, more_vid], np.r_[bits, more_bits]
-
-    below, above = th.brackets(vid, bits)
-    assert above - below == pytest.approx(np.full(6, 0.002))
-    errors = th.threshold_errors(vid, bits)
-    assert np.all(np.abs(errors - OFFSETS) <= 0.001 + 1e-9)
-
-
-def test_refined_stairs_skip_open_and_overlapping_brackets():
-    below = np.array([-0.3, -np.inf, 0.10, 0.2])
-    above = np.array([-0.276, -0.1, 0.09, 0.206])
-    assert th.refined_stairs(below, above, 0.006) == pytest.approx([-0.294, -0.288, -0.282])
-
-
 def test_threshold_past_the_window_counts_at_the_record_end():
     true = THRESHOLDS + np.array([0.0, 0.0, 0.0, 0.0, 0.0, 0.06])
     vid, bits = th.comparator_decisions(ramp_record(true, COARSE), SUPPLY, COARSE, start=2 * PERIOD)
@@ -174,6 +152,80 @@ def test_garbled_ramp_fails():
     late = ramp_record(THRESHOLDS, COARSE, phase=4e-9 - 12.9e-9 + 25e-9)
     with pytest.raises(ValueError, match="moved"):
         th.comparator_decisions(late, SUPPLY, COARSE, start=2 * PERIOD)
+
+
+# Threshold search
+
+def searched(true_thresholds, latency=2, limit=60):
+    """Stairs of the search against ideal comparators, decisions latency stairs late."""
+    stairs = []
+    while len(stairs) <= limit:
+        known = max(0, len(stairs) - latency)
+        vid = np.array(stairs[:known])
+        bits = vid[:, None] > true_thresholds[None, :] if known else np.zeros((0, 6), dtype=bool)
+        probe = th.next_probe(vid, bits, stairs[known:])
+        if probe is None:
+            vid = np.array(stairs)
+            return vid, vid[:, None] > true_thresholds[None, :]
+        stairs.append(probe)
+    raise AssertionError("search did not finish")
+
+
+GRID = 0.002 * np.arange(-180, 181)
+
+
+@pytest.mark.parametrize("offsets_mv", [
+    [-16.6, 8.4, 1.4, -1.6, 5.4, 6.4],
+    [0.3, 0.3, 0.3, 0.3, 0.3, 0.3],
+    [-39.7, 5.0, 5.0, 5.0, 5.0, 5.0],
+    [5.0, 5.0, 5.0, 5.0, -5.0, 40.9],
+    [28.0, -28.0, 20.0, -20.0, 25.0, 3.0],
+])
+@pytest.mark.parametrize("latency", [1, 2])
+def test_search_finds_the_worst_error_of_a_full_2mv_ramp(offsets_mv, latency):
+    true = THRESHOLDS + np.array(offsets_mv) * 1e-3
+    vid, bits = searched(true, latency)
+    full = th.threshold_errors(GRID, GRID[:, None] > true[None, :])
+    errors = th.threshold_errors(vid, bits)
+
+    assert th.worst_error_found(vid, bits)
+    assert np.max(np.abs(errors)) == pytest.approx(np.max(np.abs(full)), abs=1e-9)
+    assert th.yield_figures(errors)[0] == th.yield_figures(full)[0]
+    assert vid.size <= 36
+    assert np.all(np.isin(np.round(vid * 500), np.round(GRID * 500)))
+
+
+def test_search_counts_a_threshold_past_the_span_at_its_end():
+    true = THRESHOLDS + np.array([-70.0, 5.0, 5.0, 5.0, 5.0, 5.0]) * 1e-3
+    vid, bits = searched(true)
+    errors = th.threshold_errors(vid, bits)
+    assert errors[0] == pytest.approx(-0.360 - THRESHOLDS[0])
+    assert th.yield_figures(errors)[0] == 0
+
+
+def test_worst_error_not_found_on_a_cut_search():
+    true = THRESHOLDS + np.array([-16.6, 8.4, 1.4, -1.6, 5.4, 6.4]) * 1e-3
+    vid, bits = searched(true)
+    assert not th.worst_error_found(vid[:-3], bits[:-3])
+    assert not th.worst_error_found([], np.zeros((0, 6), dtype=bool))
+
+
+def test_search_rejects_inputs_off_its_grid():
+    with pytest.raises(ValueError, match="grid"):
+        th.next_probe([0.0011], np.zeros((1, 6), dtype=bool), [])
+    with pytest.raises(ValueError, match="bits"):
+        th.next_probe([0.002], np.zeros((1, 5), dtype=bool), [])
+
+
+def test_decisions_so_far_leave_out_unread_codes():
+    true = THRESHOLDS + OFFSETS
+    record = ramp_record(true, COARSE)
+    cut = record["time"] < 40 * PERIOD
+    partial = {name: values[cut] for name, values in record.items()}
+    vid, bits = th.decisions_so_far(partial, SUPPLY, start=2 * PERIOD)
+    assert 30 <= vid.size < COARSE.size
+    assert vid == pytest.approx(COARSE[:vid.size], abs=1e-6)
+    assert np.array_equal(bits, vid[:, None] > true[None, :])
 
 
 # Sub-DAC levels
