@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from motra import ngshared  # noqa: E402
 from motra import thresholds as th  # noqa: E402
 from motra.measure import STEP, read_wrdata  # noqa: E402
 
@@ -18,7 +19,7 @@ PERIOD = 25e-9
 EDGE = 100e-12
 
 # The counter starts in any state, so the first l rise comes within a cycle
-# of the operating point. Each pass leaves that decision out and holds its
+# of the operating point. The ramp leaves that decision out and holds its
 # first stair for one more.
 WARMUP = 2
 
@@ -27,11 +28,10 @@ WARMUP = 2
 # decision as long as the clock generator delays l by less than 2.5 ns.
 CHANGE = 4e-9
 
-# 24 mV over the whole range, then 6 mV and 2 mV inside each bracket. The
-# three passes take 67 conversions to a 2 mV bracket, where one 8 mV ramp
-# takes 92 to an 8 mV bracket.
-COARSE = -0.360 + 0.024 * np.arange(31)
-REFINE = (0.006, 0.002)
+# The search plans each stair half a nanosecond before it starts, from the
+# decisions read by then, and gives up after a fixed count of stairs.
+LEAD = 0.5e-9
+MAX_STAIRS = 48
 
 # Time steps are capped at 0.2 ns in the ramps. At 0.5 ns one mismatch
 # sample at ss_cold left a code flip-flop unset across a's edge, which finer
@@ -82,12 +82,10 @@ def write_deck(directory, template, name, sources, stop, vectors, step):
             f".include {os.environ['SIGNOFF_NETLIST']}",
             *lines[1:-1],
             *sources,
-            f".tran {step * 1e9:g}n {stop * 1e9:.3f}n",
-            ".control",
-            "run",
-            f"wrdata {name}.txt {' '.join(vectors)}",
-            ".endc",
-            ".end"]
+            f".tran {step * 1e9:g}n {stop * 1e9:.3f}n"]
+    if vectors:
+        deck += [".control", "run", f"wrdata {name}.txt {' '.join(vectors)}", ".endc"]
+    deck.append(".end")
     path = directory / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n")
     return path
@@ -110,16 +108,83 @@ def input_sources(vid, hold, vcm):
     return [pwl("Vinp", "inp_source", positive), pwl("Vinn", "inn_source", negative)], stop
 
 
-def ramp(directory, name, stairs, supply, vcm):
-    hold = [WARMUP] + [1] * (len(stairs) - 1)
-    sources, stop = input_sources(stairs, hold, vcm)
+def change_time(index):
+    """Start of stair index, the first stair being held for WARMUP conversions."""
+    return CHANGE + (WARMUP + index - 1) * PERIOD if index else 0.0
+
+
+class StairPlan:
+    """Input stairs chosen while the ramp runs, one conversion ahead."""
+
+    def __init__(self, supply, vcm):
+        self.supply = supply
+        self.vcm = vcm
+        self.session = None
+        self.stairs = [th.next_probe([], np.zeros((0, th.COMPARATORS), dtype=bool), [])]
+        self.stop = None
+
+    def record(self):
+        record = {name: self.session.vector(name) for name in ["time", "l", "a"] + [f"tq{k}" for k in range(1, 7)]}
+        record["vid"] = self.session.vector("inp_source") - self.session.vector("inn_source")
+        return record
+
+    def plan(self):
+        vid, bits = th.decisions_so_far(self.record(), self.supply)
+        if np.any(np.abs(vid - np.array(self.stairs[:vid.size])) > 1e-4):
+            raise ValueError("decisions out of step with the planned stairs")
+        probe = th.next_probe(vid, bits, self.stairs[vid.size:])
+        if probe is None:
+            self.stop = change_time(len(self.stairs) - 1) + 2 * PERIOD
+            return
+        start = change_time(len(self.stairs))
+        self.session.breakpoint(start)
+        self.session.breakpoint(start + EDGE)
+        self.stairs.append(probe)
+
+    def vid(self, time):
+        index = len(self.stairs)
+        if self.stop is None and index <= MAX_STAIRS and time >= change_time(index) - LEAD:
+            self.plan()
+        if self.stop is not None and time >= self.stop:
+            self.session.halt()
+        for index in range(len(self.stairs) - 1, 0, -1):
+            start = change_time(index)
+            if time >= start:
+                share = min((time - start) / EDGE, 1.0)
+                return self.stairs[index - 1] + share * (self.stairs[index] - self.stairs[index - 1])
+        return self.stairs[0]
+
+    def source(self, name, time):
+        vid = self.vid(time)
+        return self.vcm + vid / 2 if name == "vinp" else self.vcm - vid / 2
+
+
+def ramp(directory, supply, vcm):
+    plan = StairPlan(supply, vcm)
+    sources = ["Vinp inp_source 0 dc 0 external", "Vinn inn_source 0 dc 0 external"]
+    stop = change_time(MAX_STAIRS) + 2 * PERIOD
     vectors = ["v(inp_source)-v(inn_source)", "v(l)", "v(a)"] + [f"v(TQ{k})" for k in range(1, 7)]
-    deck = write_deck(directory, "benches/thresholds.sp", name, sources, stop, vectors, RAMP_STEP)
-    simulate(directory, deck)
+    deck = write_deck(directory, "benches/thresholds.sp", "ramp", sources, stop, None, RAMP_STEP)
+
+    log = directory / "ramp.log"
+    with open(log, "w") as handle:
+        setup = [line for line in SPICEINIT.format(root=ROOT).splitlines() if line]
+        plan.session = ngshared.Session(deck, handle, plan.source, setup)
+        plan.session.run()
+        plan.session.command(f"wrdata {directory / 'ramp.txt'} {' '.join(vectors)}")
+    text = log.read_text(errors="replace").lower()
+    if "error" in text or "aborted" in text:
+        raise SystemExit(f"{deck.name}: ngspice failed, see {log}")
+    if plan.stop is None:
+        raise SystemExit(f"threshold search unfinished after {MAX_STAIRS} stairs")
 
     columns = ["vid", "l", "a"] + [f"tq{k}" for k in range(1, 7)]
-    record = read_wrdata(directory / f"{name}.txt", columns)
-    return th.comparator_decisions(record, supply, stairs)
+    record = read_wrdata(directory / "ramp.txt", columns)
+    # a stair repeats its value while every open bracket waits on a decision
+    vid, bits = th.comparator_decisions(record, supply, np.unique(plan.stairs))
+    if not th.worst_error_found(vid, bits):
+        raise SystemExit("threshold search stopped before the worst error was found")
+    return vid, bits, len(plan.stairs)
 
 
 def subdac(directory, supply, vcm):
@@ -153,15 +218,7 @@ def main():
     vcm = float(os.environ["SIGNOFF_VCM"])
     (directory / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
-    # coarse ramp, then finer staircases inside each bracket
-    vid, bits = ramp(directory, "ramp1", COARSE, supply, vcm)
-    for index, step in enumerate(REFINE, 2):
-        stairs = th.refined_stairs(*th.brackets(vid, bits), step)
-        if stairs.size == 0:
-            break
-        more_vid, more_bits = ramp(directory, f"ramp{index}", stairs, supply, vcm)
-        vid = np.concatenate([vid, more_vid])
-        bits = np.concatenate([bits, more_bits])
+    vid, bits, count = ramp(directory, supply, vcm)
     threshold_errors = th.threshold_errors(vid, bits)
 
     level_errors = subdac(directory, supply, vcm)
@@ -177,8 +234,9 @@ def main():
     for half, errors in level_errors.items():
         text = ", ".join(f"{code:+d}: {error * 1e3:+.2f}" for code, error in errors.items())
         print(f"sub-DAC {half} level errors (mV): {text}", file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time: {cpu.ru_utime + cpu.ru_stime:.1f} s", file=sys.stderr)
+    print(f"threshold search: {count} stairs", file=sys.stderr)
+    cpu = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"CPU time with ngspice: {sum(use.ru_utime + use.ru_stime for use in cpu):.1f} s", file=sys.stderr)
 
     print(f"within_40mv = {within}")
     print(f"max_err_mv = {worst * 1e3:.2f}")
