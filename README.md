@@ -94,7 +94,7 @@ figure is longer than on an idle machine.
 | thd | 17 min | trim search, then 74 conversions |
 | tempco | 14 min | trim search at 27 C, then the gain at -20 and 85 C |
 | testmode | 13 min | trim search, then 27 forced-code conversions |
-| thresholds | about 2.5 min a sample at ss_cold, 40 samples | 67 ramp conversions and a 19-conversion sub-DAC deck |
+| thresholds | about 1.4 min a sample at ss_cold, 40 samples (85 s mean over samples 1 to 3, against 168 s for the three-pass ramps) | one ramp of 16 to 24 stairs, each chosen from the decisions already read, that stops once the worst threshold error is fixed to 2 mV, and a 19-conversion sub-DAC deck |
 | noise | about 2 min | one residue-path run and two .noise runs |
 | pamp | about 10 min | trim search and the amplifier figures |
 
@@ -102,7 +102,12 @@ A residue-path conversion costs about 6 s and a whole-stage conversion about
 8 s, against the 1.5 s and 3 s planned. Most steps sit at the 50 ps cap that
 times the clock edges, and the clock generator's own share is about 30 %
 (design notes, section Simulation). The stage bench alone at tt took 22 min
-of CPU (1,346 s of it in ngspice). A whole `make check` took about 54
+of CPU (1,346 s of it in ngspice). The thresholds figures come from `signoff sim` of the thresholds bench
+alone at ss_cold, samples 1 to 3, on the schematic, with two runs side by
+side on a loaded machine. The sub-DAC deck is now about half of each
+sample's CPU time. Sample 1's worst threshold error reads 14.5 mV where the
+three-pass ramps read 16.5 mV, because comparator 1 decides differently at
+-328 mV after a distant input than after a 2 mV step. A whole `make check` took about 54
 minutes on 8 cores before the planted stage fault was added, which reruns
 the stage bench at tt. The last whole run took 96 minutes on a machine
 shared with other runs, of which the motra spec check took 70 and the
