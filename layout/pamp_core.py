@@ -23,13 +23,15 @@ BITS = len(SWITCH_W)
 SLOTS = 35           # trim row: 31 unit pairs and 4 dummies
 PITCH = 600          # metal track pitch, nm
 PAD = 300            # poly contact above its diffusion, nm
+G_TRACK, S_TRACK = -700, -1700
+WELL_OVER_PAD = PAD + 430
 
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20),
           "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
           "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)}
 TEXT = {"met2": (69, 5), "met4": (71, 5)}
-FOLLOWER_TRACKS = {"N": ["GNP", "SNP", "DNP", "DNN", "SNN", "GNN"], "P": ["GPP", "SPP", "DPP", "DPN", "SPN", "GPN"]}
+FOLLOWER_TRACKS = {"N": ["GNP", "SNP", "DNP", "DNN", "SNN"], "P": ["GPP", "SPP", "DPP", "DPN", "SPN"]}
 CHANNEL = ([f"TS{k}" for k in range(BITS)] + [f"TSB{k}" for k in range(BITS)] + [f"TV{k}" for k in range(BITS)]
            + ["VBN", "GON", "VDD", "GOP", "VBP", "VSS"])
 
@@ -59,6 +61,10 @@ class Drawing:
         self.texts = []
         self.drops = []                 # (x, y, net): met1 from a contact to the net's track
         self.jumpers = []               # (x, y, net): met3 from a via2 at y to the net's track
+        self.risers = []                # (x, y0, y1): met3 between via2s
+        self.shields = {}               # net: (source net, x of its stubs), li under the net's track
+        self.rows = defaultdict(list)   # gate net: (gate xs, y) of each MOSCAP's gate row
+        self.columns = defaultdict(list)  # source net: x of its MOSCAP source columns
         self.tracks = {}                # net: y of its met2 track
         self.reach = defaultdict(list)  # net: x that its track must reach
 
@@ -151,10 +157,21 @@ class Drawing:
             self.via2(x, y)
             self.via2(x, self.tracks[net])
             self.reach[net].append(x)
+        for x, y0, y1 in self.risers:
+            self.box("met3", x - 150, min(y0, y1), x + 150, max(y0, y1))
+            self.via2(x, y0)
+            self.via2(x, y1)
         for net, y in self.tracks.items():
             x0, x1 = min(self.reach[net]) - 1000, max(self.reach[net]) + 300
             self.box("met2", x0, y - 150, x1, y + 150)
             self.texts.append(("met2", net, x0 + 300, y))
+            if net in self.shields:
+                source, stubs = self.shields[net]
+                self.box("li", x0, y - 250, x1, y + 250)
+                for x in stubs:
+                    self.mcon(x, y)
+                    self.met1(x, self.tracks[source], y)
+                    self.via1(x, self.tracks[source])
         for implant in ("nsdm", "psdm"):
             self.shapes[implant] = self.shapes[implant].merged().sized(190).sized(-190)
         self.shapes["npc"] = self.shapes["npc"].merged().sized(135).sized(-135)
@@ -191,7 +208,7 @@ def tile_rows(kind):
     return rows
 
 
-def trim_tile(d, kind, x0, gate_net, source_net, feedback, jumpers_left):
+def trim_tile(d, kind, x0, feedback):
     """One CGSext array, its switches and its taps; returns the boxes of its wells."""
     w, length, switch_l = nm(TRIM_UNIT_W[kind]), nm(TRIM_L), nm(SWITCH_L)
     rows = tile_rows(kind)
@@ -207,7 +224,7 @@ def trim_tile(d, kind, x0, gate_net, source_net, feedback, jumpers_left):
 
     # source tap and tracks under the slots
     tap_y = d.tap_row(tap, x0, x0 + width, -1300)
-    g_track, s_track = -700, -1700
+    g_track, s_track = G_TRACK, S_TRACK
     for y in (g_track, s_track):
         d.box("met2", x0, y - 150, x0 + width, y + 150)
     for slot in (0, SLOTS // 2, SLOTS - 1):
@@ -300,17 +317,11 @@ def trim_tile(d, kind, x0, gate_net, source_net, feedback, jumpers_left):
             d.mcon(x0 + slot * pitch + near, tap_y)
             d.drop(x0 + slot * pitch + near, tap_y, "VDD")
 
-    # G and S down to the follower tracks from the end nearer the followers
-    ends = (0, 1) if jumpers_left else (SLOTS - 1, SLOTS - 2)
-    xs, xg = (x0 + slot * pitch + mid for slot in ends)
-    d.via2(xs, s_track)
-    d.jumpers.append((xs, t[-1], source_net))
-    d.jumpers.append((xg, g_track, gate_net))
-
-    # the pMOS arrays leave the t channel out of their n-well
+    # The pMOS arrays leave the t channel out of their n-well, but the well
+    # still covers the a fingers' gate pads, which would otherwise load G to VSS.
     if kind == "n":
         return [db.Box(x0 - 400, -1450, x0 + width + 400, rows["well_top"])]
-    return [db.Box(x0 - 400, -1500, x0 + width + 400, ya + w + 180),
+    return [db.Box(x0 - 400, -1500, x0 + width + 400, ya + w + WELL_OVER_PAD),
             db.Box(x0 - 400, rows["switch_tap"] - 200, x0 + width + 400, rows["well_top"])]
 
 
@@ -330,7 +341,8 @@ def moscap(d, kind, x, fingers, w, gate_net, drain_net, source_net, margin):
     for gate in gates:
         d.box("poly", gate - length // 2, top, gate + length // 2, y)
         d.mcon(gate, y + 85)
-        d.drop(gate, y + 85, gate_net)
+    d.box("met1", gates[0] - 115, y - 60, gates[-1] + 115, y + 230)
+    d.rows[gate_net].append((gates, y + 85))
     cuts = d.cuts(gates[0] - length // 2, gates[-1] + length // 2, margin=50)
     for xc in cuts:
         d.box("licon", xc - 85, y, xc + 85, y + 170)
@@ -344,7 +356,8 @@ def moscap(d, kind, x, fingers, w, gate_net, drain_net, source_net, margin):
         else:
             d.box("li", xc - 85, tap_y - 85, xc + 85, ys[0])
             d.drop(xc, ys[0], source_net)
-    return db.Box(xs[0] - 145 - margin, tap_y - 145 - margin, xs[-1] + 145 + margin, top + margin)
+            d.columns[source_net].append(xc)
+    return db.Box(xs[0] - 145 - margin, tap_y - 145 - margin, xs[-1] + 145 + margin, top + WELL_OVER_PAD)
 
 
 def common_centroid(d, kind, centre, space):
@@ -361,6 +374,36 @@ def common_centroid(d, kind, centre, space):
             for x, count, side in places]
 
 
+def follower_links(d, kind, x_side_p, x_side_n):
+    """Each tile's G and S down to its own MOSCAP, and side P's two pieces joined on a shielded track."""
+    up = kind.upper()
+    t_top = tile_rows(kind)["t"][-1]
+    left, right = d.rows[f"G{up}P"]
+    (middle,) = d.rows[f"G{up}N"]
+
+    # Each riser lands on a finger of its own MOSCAP, so it runs over that MOSCAP
+    # and its well rather than over the other side or the substrate.
+    for side, x0, (gates, y) in (("P", x_side_p, (left[0], left[1])),
+                                 ("N", x_side_n, middle)):
+        x = gates[-1] if side == "P" else min(gates, key=lambda gate: (gate < x0 + 1000, gate))
+        d.via1(x, y)
+        d.risers.append((x, G_TRACK, y))
+        source = min(d.columns[f"S{up}{side}"], key=lambda column: abs(column - x - 1200))
+        d.via2(source, S_TRACK)
+        d.jumpers.append((source, t_top, f"S{up}{side}"))
+        if side == "N":
+            d.texts.append(("met2", f"G{up}N", x0 + 300, G_TRACK))
+
+    # side P's pieces meet on the top track from their inner fingers; its li shield
+    # on SP is tied down in the two gaps beside side N
+    gate_net = f"G{up}P"
+    d.drop(left[0][-1], left[1], gate_net)
+    d.drop(right[0][0], right[1], gate_net)
+    gaps = ((max(d.columns[f"S{up}P"][:len(d.columns[f"S{up}P"]) // 2]) + min(d.columns[f"S{up}N"])) // 2,
+            (max(d.columns[f"S{up}N"]) + min(d.columns[f"S{up}P"][len(d.columns[f"S{up}P"]) // 2:])) // 2)
+    d.shields[gate_net] = (f"S{up}P", [x // 5 * 5 for x in gaps])
+
+
 def draw():
     d = Drawing()
     width = slot_geometry()[-1]
@@ -369,12 +412,14 @@ def draw():
     x_np, x_nn = 0, width + 2020
     x_pp = x_nn + width + 6500
     x_pn = x_pp + width + 2200
-    islands = trim_tile(d, "n", x_np, "GNP", "SNP", "GON", False) + trim_tile(d, "n", x_nn, "GNN", "SNN", "GOP", True)
-    wells = trim_tile(d, "p", x_pp, "GPP", "SPP", "GON", False) + trim_tile(d, "p", x_pn, "GPN", "SPN", "GOP", True)
+    islands = trim_tile(d, "n", x_np, "GON") + trim_tile(d, "n", x_nn, "GOP")
+    wells = trim_tile(d, "p", x_pp, "GON") + trim_tile(d, "p", x_pn, "GOP")
 
     # followers under the tiles
     islands += common_centroid(d, "n", (x_np + x_nn + width) // 2, 1800)
     wells += common_centroid(d, "p", (x_pp + x_pn + width) // 2, 2200)
+    follower_links(d, "n", x_np, x_nn)
+    follower_links(d, "p", x_pp, x_pn)
     for well in wells:
         d.box("nwell", well.left, well.bottom, well.right, well.top)
 
