@@ -24,7 +24,6 @@ SLOTS = 35           # trim row: 31 unit pairs and 4 dummies
 PITCH = 600          # metal track pitch, nm
 PAD = 300            # poly contact above its diffusion, nm
 G_TRACK, S_TRACK = -700, -1700
-WELL_OVER_PAD = PAD + 430
 
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20),
@@ -167,7 +166,7 @@ class Drawing:
             self.texts.append(("met2", net, x0 + 300, y))
             if net in self.shields:
                 source, stubs = self.shields[net]
-                self.box("li", x0, y - 250, x1, y + 250)
+                self.box("li", x0, min(y, self.tracks[source]) - 250, x1, max(y, self.tracks[source]) + 550)
                 for x in stubs:
                     self.mcon(x, y)
                     self.met1(x, self.tracks[source], y)
@@ -317,12 +316,9 @@ def trim_tile(d, kind, x0, feedback):
             d.mcon(x0 + slot * pitch + near, tap_y)
             d.drop(x0 + slot * pitch + near, tap_y, "VDD")
 
-    # The pMOS arrays leave the t channel out of their n-well, but the well
-    # still covers the a fingers' gate pads, which would otherwise load G to VSS.
-    if kind == "n":
-        return [db.Box(x0 - 400, -1450, x0 + width + 400, rows["well_top"])]
-    return [db.Box(x0 - 400, -1500, x0 + width + 400, ya + w + WELL_OVER_PAD),
-            db.Box(x0 - 400, rows["switch_tap"] - 200, x0 + width + 400, rows["well_top"])]
+    # One well under the slots, the t channel and the pMOS switches: G's pads at
+    # the top of the slots would otherwise couple to VSS beyond the well's edge.
+    return [db.Box(x0 - 400, -1450 if kind == "n" else -1500, x0 + width + 400, rows["well_top"])]
 
 
 # followers
@@ -357,7 +353,7 @@ def moscap(d, kind, x, fingers, w, gate_net, drain_net, source_net, margin):
             d.box("li", xc - 85, tap_y - 85, xc + 85, ys[0])
             d.drop(xc, ys[0], source_net)
             d.columns[source_net].append(xc)
-    return db.Box(xs[0] - 145 - margin, tap_y - 145 - margin, xs[-1] + 145 + margin, top + WELL_OVER_PAD)
+    return db.Box(xs[0] - 145 - margin, tap_y - 145 - margin, xs[-1] + 145 + margin, top + PAD + 430)
 
 
 def common_centroid(d, kind, centre, space):
@@ -420,6 +416,12 @@ def draw():
     wells += common_centroid(d, "p", (x_pp + x_pn + width) // 2, 2200)
     follower_links(d, "n", x_np, x_nn)
     follower_links(d, "p", x_pp, x_pn)
+
+    # each MOSCAP's well reaches up into its own tile's where that tile is above it
+    for group in (islands, wells):
+        tile_p, tile_n, left, middle, _ = group
+        for piece, tile in ((left, tile_p), (middle, tile_n)):
+            group.append(db.Box(max(piece.left, tile.left), piece.top, min(piece.right, tile.right), tile.bottom))
     for well in wells:
         d.box("nwell", well.left, well.bottom, well.right, well.top)
 
