@@ -104,13 +104,17 @@ class Drawing:
 
     # devices
 
-    def strip(self, kind, xs, y0, width, length):
-        """Diffusion with a contact column at each x and a gate between neighbours; returns each column's cuts."""
+    def strip(self, kind, xs, y0, width, length, short=()):
+        """Diffusion with a contact column at each x and a gate between neighbours; returns each column's cuts.
+
+        Columns listed in short keep only their three lowest cuts."""
         self.box("diff", xs[0] - 145, y0, xs[-1] + 145, y0 + width)
         self.box("nsdm" if kind == "n" else "psdm", xs[0] - 270, y0 - 125, xs[-1] + 270, y0 + width + 125)
         columns = []
-        for x in xs:
+        for index, x in enumerate(xs):
             ys = self.cuts(y0, y0 + width)
+            if index in short:
+                ys = ys[:3]
             for y in ys:
                 self.box("licon", x - 85, y - 85, x + 85, y + 85)
             self.box("li", x - 85, ys[0] - 165, x + 85, ys[-1] + 165)
@@ -328,7 +332,10 @@ def moscap(d, kind, x, fingers, w, gate_net, drain_net, source_net, margin):
     length = nm(NMOSCAP_L if kind == "n" else PMOSCAP_L)
     top = -3500
     xs = [x + 145 + n * (length + 400) for n in range(fingers + 1)]
-    columns = d.strip(kind, xs, top - w, w, length)
+    # The drains carry a few microamps, so their contacts stay near the lower end,
+    # away from the gate row: a full li column along each gate edge adds about
+    # 0.5 fF from gate to drain.
+    columns = d.strip(kind, xs, top - w, w, length, short=range(1, fingers + 1, 2))
     tap_y = d.tap_row("p" if kind == "n" else "n", xs[0] - 145, xs[-1] + 145, top - w - 590)
     gates = [(left + right) // 2 for left, right in zip(xs, xs[1:])]
 
