@@ -388,7 +388,8 @@ def follower_links(d, kind, x_side_p, x_side_n):
     # and its well rather than over the other side or the substrate.
     for side, x0, (gates, y) in (("P", x_side_p, (left[0], left[1])),
                                  ("N", x_side_n, middle)):
-        x = gates[-1] if side == "P" else min(gates, key=lambda gate: (gate < x0 + 1000, gate))
+        inside = [gate for gate in gates if gate >= x0 + 1000]
+        x = gates[-1] if side == "P" or not inside else inside[0]
         d.via1(x, y)
         d.risers.append((x, G_TRACK, y))
         source = min(d.columns[f"S{up}{side}"], key=lambda column: abs(column - x - 1200))
