@@ -458,15 +458,98 @@ not reach 4.00 there.
 Drawn core
 ----------
 
-The core drawn by layout/pamp_core.py passes DRC and LVS, but its
-extraction holds 1,392 fF, of which 32 fF sits on each n gate and 44 fF on
-each p gate, about half of it to fixed nodes through the long channel
-tracks. One residue-path run at tt, code 0, gave 2.45 with the extracted
-core against 4.03 with the schematic, and the drawn configuration's pamp
-bench tops out at code 31 with 3.29 (tt), 2.25 (ss_cold) and 3.51 (ff_hot).
-Its cause is the floorplan: every fixed femtofarad on a gate costs gain, so
-the gate nets must be short and shielded from the rails. The stage benches
-stay on the schematic core until that is done.
+The core is drawn by layout/pamp_core.py and passes DRC and LVS. Its first
+floorplan lost about 40 % of the gain: one residue-path run at tt, code 0,
+gave 2.45 with the extracted core against 4.03 with the schematic, and the
+drawn configuration's pamp bench topped out at code 31 with 3.29 (tt),
+2.25 (ss_cold) and 3.51 (ff_hot). Every fixed femtofarad on a MOSCAP gate
+costs gain, while capacitance from a gate to its own source costs about a
+twentieth as much, so we measured where each gate's capacitance goes.
+
+``python3 -m motra.parasitics NETLIST`` reads the core's extracted netlist
+(the one that ``signoff run signoff/motra_pamp.toml --only drawn`` writes
+under build/signoff/motra_pamp/netlists) and the schematic, and prints every
+wiring capacitance on the gate and source nodes by the net it couples to,
+with the source and drain junctions that each netlist gives ngspice. A
+trim node t counts apart, since it joins the source in a. Junctions are
+zero-bias figures of the tt models, with the gate edge charged at its own
+rate. The table below is from two such runs of the drawn configuration,
+before and after the changes listed under it (fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - To own source
+     - To trim nodes
+     - Fixed, first floorplan
+     - Fixed, now
+     - Junctions to own source (schematic, extracted)
+   * - GNP
+     - 16.4, now 16.8
+     - 10.1
+     - 5.32 (VDD 1.89, DNP 1.34, GNN 0.71, VSS 0.69, SNN 0.52, DNN 0.15)
+     - 2.81 (VDD 1.03, SNN 0.63, DNP 0.54, VSS 0.28, GNN 0.19, DNN 0.10)
+     - 17.5, 25.4
+   * - GNN
+     - 16.0, now 14.1
+     - 10.1
+     - 5.96 (DNN 1.67, VDD 1.50, VSS 1.18, GNP 0.71, SNP 0.68, DNP 0.21)
+     - 1.60 (VDD 0.72, SNP 0.39, DNN 0.25, GNP 0.19)
+     - 17.5, 25.4
+   * - GPP
+     - 18.8, now 21.7
+     - 12.5
+     - 12.24 (VSS 7.43, DPP 2.67, GPN 1.02, SPN 0.84, DPN 0.24)
+     - 4.29 (VSS 2.02, SPN 0.93, DPP 0.79, GPN 0.31, DPN 0.19)
+     - 29.3, 46.9
+   * - GPN
+     - 17.9, now 17.9
+     - 12.5
+     - 13.44 (VSS 7.71, DPN 3.32, GPP 1.02, SPP 1.00, DPP 0.35)
+     - 2.73 (VSS 1.22, SPP 0.64, DPN 0.51, GPP 0.31)
+     - 29.3, 46.9
+
+In the first floorplan each MOSCAP finger had its own gate drop to six
+follower tracks below the MOSCAPs, so every gate net ran over the substrate
+(or the deep n-well's ring at VDD) and crossed the other nets' tracks. The
+pMOS tiles also left their a fingers' gate pads outside the n-well. The
+core now has these changes:
+
+- Every MOSCAP's gate fingers are joined by a met1 strap on their own gate
+  row, and each tile's G comes down on a met3 riser onto a finger of its own
+  MOSCAP. Side N's gates have no track at all.
+- Side P's two pieces meet on one track from their inner fingers, over an li
+  shield on their own source that covers its track and the source track.
+- Each MOSCAP's well covers its gate row and reaches up into the well of its
+  own tile where that tile is above it, so the risers run over their own
+  source. A pMOS tile is one n-well from the slots to its switches.
+- The MOSCAPs' drain columns keep only their three lowest contacts. A full
+  li column along each gate edge added about 0.5 fF from gate to drain, and
+  the drains carry a few microamps.
+
+The centroids, the deep n-well, the wells on the sources, the trim rows and
+the Cdeg capacitors are as before. Two things stand in the extracted
+figures that the floorplan cannot change. Magic gives each trim unit's
+drain on G its own area and also lumps the whole net's diffusion on one
+source, so ngspice sees 11.13 um2 on each n gate (22.26 um2 on a p gate)
+where 7.42 um2 (14.84 um2) are drawn. The schematic's pd and ps of the
+trim devices with nf above 1 count one wide diffusion, while each bit is
+drawn as 2^k unit fingers with their own diffusions: 57.9 um of perimeter
+on an n gate against 87.4 um drawn. Both sit on the gate's own source.
+
+The changes raised the p sources' capacitance to VSS from 47.6 and 46.5 fF
+to 69.3 and 65.1 fF (the pMOS tiles' one well), and the extracted core is
+still simulated with the 30 and 35 fF well estimates of motra_pamp on top
+of its own well junctions. Both load OUT in a.
+
+The drawn configuration's pamp bench at tt (one ``signoff sim`` run on the
+extracted core with the other cells' schematics) now gives 2.94, 3.20,
+3.31, 3.38 and 3.45 at codes 16, 24, 28, 30 and 31, against 3.29 at code 31
+before, so the trim still tops out below 4.00. Code 0 and the other corners
+were not run. Most of what is left sits on the gates' own sources and trim
+nodes (the junction bookkeeping above among it) and on OUT, so the stage
+benches stay on the schematic core.
 
 Crossings
 ---------

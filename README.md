@@ -43,8 +43,8 @@ signoff/pending; only SIGNOFF PASS is signed off.
 | Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 (a) |
 | Threshold yield at ss_cold (39 of 40) | | 40 of 40, worst 28.5 mV | | schematic, thresholds bench, 40 fixed-seed samples (a) |
 | Amplifier gain at tt, code 0 | 4.03 schematic, 2.45 extracted | | | one residue-path run each |
-| Drawn configuration's pamp bench (3.94 to 4.06) | 3.29 (code 31) | 2.25 (code 31) | 3.51 (code 31) | extracted core with the other cells' schematics, stand-alone run of signoff/motra_pamp.toml |
-| Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | `make check`, drawn configuration (a) |
+| Drawn configuration's pamp bench (3.94 to 4.06) | 3.45 (code 31) | 2.25 (code 31, first floorplan) | 3.51 (code 31, first floorplan) | extracted core with the other cells' schematics, `signoff sim` of signoff/motra_pamp.toml at tt after the redraw, stand-alone runs before it |
+| Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | `signoff run signoff/motra_pamp.toml --only drawn` after the redraw |
 
 (a) One whole run of `make check` in a clean clone, with the comparators'
 latch delayed behind the sampler's top-plate switches. (b) The whole run
@@ -52,10 +52,11 @@ before it; in the last one the trim and tempco benches ran past their
 time-outs on a machine loaded by other runs, and their time-outs have since
 been raised. Rows still unmet stand in signoff/pending with their reasons.
 
-The drawn core is 150.5 x 76.4 um (11,497 um2). Its extraction holds
-1,392 fF of wiring and junction capacitance, and on the gate nodes it costs
-about 40 % of the gain, so the floorplan must be tightened before the stage
-benches move to it.
+The drawn core is 150.5 x 75.8 um (11,407 um2) and its extraction holds
+1,418 fF of wiring. The redraw cut the fixed capacitance on the gates from
+5.3 to 6.0 fF (n) and 12.2 to 13.4 fF (p) to 1.6 to 4.3 fF, but the trim
+still tops out at 3.45 at tt (doc/design_notes.rst, Drawn core), so the
+stage benches stay on the schematic core.
 
 ![amplifier core layout](doc/pamp_core_layout.png)
 
