@@ -23,13 +23,14 @@ BITS = len(SWITCH_W)
 SLOTS = 35           # trim row: 31 unit pairs and 4 dummies
 PITCH = 600          # metal track pitch, nm
 PAD = 300            # poly contact above its diffusion, nm
+G_TRACK, S_TRACK = -700, -1700
 
 LAYERS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
           "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20),
           "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
           "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)}
 TEXT = {"met2": (69, 5), "met4": (71, 5)}
-FOLLOWER_TRACKS = {"N": ["GNP", "SNP", "DNP", "DNN", "SNN", "GNN"], "P": ["GPP", "SPP", "DPP", "DPN", "SPN", "GPN"]}
+FOLLOWER_TRACKS = {"N": ["GNP", "SNP", "DNP", "DNN", "SNN"], "P": ["GPP", "SPP", "DPP", "DPN", "SPN"]}
 CHANNEL = ([f"TS{k}" for k in range(BITS)] + [f"TSB{k}" for k in range(BITS)] + [f"TV{k}" for k in range(BITS)]
            + ["VBN", "GON", "VDD", "GOP", "VBP", "VSS"])
 
@@ -59,6 +60,10 @@ class Drawing:
         self.texts = []
         self.drops = []                 # (x, y, net): met1 from a contact to the net's track
         self.jumpers = []               # (x, y, net): met3 from a via2 at y to the net's track
+        self.risers = []                # (x, y0, y1): met3 between via2s
+        self.shields = {}               # net: (source net, x of its stubs), li under the net's track
+        self.rows = defaultdict(list)   # gate net: (gate xs, y) of each MOSCAP's gate row
+        self.columns = defaultdict(list)  # source net: x of its MOSCAP source columns
         self.tracks = {}                # net: y of its met2 track
         self.reach = defaultdict(list)  # net: x that its track must reach
 
@@ -99,13 +104,17 @@ class Drawing:
 
     # devices
 
-    def strip(self, kind, xs, y0, width, length):
-        """Diffusion with a contact column at each x and a gate between neighbours; returns each column's cuts."""
+    def strip(self, kind, xs, y0, width, length, short=()):
+        """Diffusion with a contact column at each x and a gate between neighbours; returns each column's cuts.
+
+        Columns listed in short keep only their three lowest cuts."""
         self.box("diff", xs[0] - 145, y0, xs[-1] + 145, y0 + width)
         self.box("nsdm" if kind == "n" else "psdm", xs[0] - 270, y0 - 125, xs[-1] + 270, y0 + width + 125)
         columns = []
-        for x in xs:
+        for index, x in enumerate(xs):
             ys = self.cuts(y0, y0 + width)
+            if index in short:
+                ys = ys[:3]
             for y in ys:
                 self.box("licon", x - 85, y - 85, x + 85, y + 85)
             self.box("li", x - 85, ys[0] - 165, x + 85, ys[-1] + 165)
@@ -151,10 +160,21 @@ class Drawing:
             self.via2(x, y)
             self.via2(x, self.tracks[net])
             self.reach[net].append(x)
+        for x, y0, y1 in self.risers:
+            self.box("met3", x - 150, min(y0, y1), x + 150, max(y0, y1))
+            self.via2(x, y0)
+            self.via2(x, y1)
         for net, y in self.tracks.items():
             x0, x1 = min(self.reach[net]) - 1000, max(self.reach[net]) + 300
             self.box("met2", x0, y - 150, x1, y + 150)
             self.texts.append(("met2", net, x0 + 300, y))
+            if net in self.shields:
+                source, stubs = self.shields[net]
+                self.box("li", x0, min(y, self.tracks[source]) - 250, x1, max(y, self.tracks[source]) + 550)
+                for x in stubs:
+                    self.mcon(x, y)
+                    self.met1(x, self.tracks[source], y)
+                    self.via1(x, self.tracks[source])
         for implant in ("nsdm", "psdm"):
             self.shapes[implant] = self.shapes[implant].merged().sized(190).sized(-190)
         self.shapes["npc"] = self.shapes["npc"].merged().sized(135).sized(-135)
@@ -191,7 +211,7 @@ def tile_rows(kind):
     return rows
 
 
-def trim_tile(d, kind, x0, gate_net, source_net, feedback, jumpers_left):
+def trim_tile(d, kind, x0, feedback):
     """One CGSext array, its switches and its taps; returns the boxes of its wells."""
     w, length, switch_l = nm(TRIM_UNIT_W[kind]), nm(TRIM_L), nm(SWITCH_L)
     rows = tile_rows(kind)
@@ -207,7 +227,7 @@ def trim_tile(d, kind, x0, gate_net, source_net, feedback, jumpers_left):
 
     # source tap and tracks under the slots
     tap_y = d.tap_row(tap, x0, x0 + width, -1300)
-    g_track, s_track = -700, -1700
+    g_track, s_track = G_TRACK, S_TRACK
     for y in (g_track, s_track):
         d.box("met2", x0, y - 150, x0 + width, y + 150)
     for slot in (0, SLOTS // 2, SLOTS - 1):
@@ -300,18 +320,9 @@ def trim_tile(d, kind, x0, gate_net, source_net, feedback, jumpers_left):
             d.mcon(x0 + slot * pitch + near, tap_y)
             d.drop(x0 + slot * pitch + near, tap_y, "VDD")
 
-    # G and S down to the follower tracks from the end nearer the followers
-    ends = (0, 1) if jumpers_left else (SLOTS - 1, SLOTS - 2)
-    xs, xg = (x0 + slot * pitch + mid for slot in ends)
-    d.via2(xs, s_track)
-    d.jumpers.append((xs, t[-1], source_net))
-    d.jumpers.append((xg, g_track, gate_net))
-
-    # the pMOS arrays leave the t channel out of their n-well
-    if kind == "n":
-        return [db.Box(x0 - 400, -1450, x0 + width + 400, rows["well_top"])]
-    return [db.Box(x0 - 400, -1500, x0 + width + 400, ya + w + 180),
-            db.Box(x0 - 400, rows["switch_tap"] - 200, x0 + width + 400, rows["well_top"])]
+    # One well under the slots, the t channel and the pMOS switches: G's pads at
+    # the top of the slots would otherwise couple to VSS beyond the well's edge.
+    return [db.Box(x0 - 400, -1450 if kind == "n" else -1500, x0 + width + 400, rows["well_top"])]
 
 
 # followers
@@ -321,7 +332,10 @@ def moscap(d, kind, x, fingers, w, gate_net, drain_net, source_net, margin):
     length = nm(NMOSCAP_L if kind == "n" else PMOSCAP_L)
     top = -3500
     xs = [x + 145 + n * (length + 400) for n in range(fingers + 1)]
-    columns = d.strip(kind, xs, top - w, w, length)
+    # The drains carry a few microamps, so their contacts stay near the lower end,
+    # away from the gate row: a full li column along each gate edge adds about
+    # 0.5 fF from gate to drain.
+    columns = d.strip(kind, xs, top - w, w, length, short=range(1, fingers + 1, 2))
     tap_y = d.tap_row("p" if kind == "n" else "n", xs[0] - 145, xs[-1] + 145, top - w - 590)
     gates = [(left + right) // 2 for left, right in zip(xs, xs[1:])]
 
@@ -330,7 +344,8 @@ def moscap(d, kind, x, fingers, w, gate_net, drain_net, source_net, margin):
     for gate in gates:
         d.box("poly", gate - length // 2, top, gate + length // 2, y)
         d.mcon(gate, y + 85)
-        d.drop(gate, y + 85, gate_net)
+    d.box("met1", gates[0] - 115, y - 60, gates[-1] + 115, y + 230)
+    d.rows[gate_net].append((gates, y + 85))
     cuts = d.cuts(gates[0] - length // 2, gates[-1] + length // 2, margin=50)
     for xc in cuts:
         d.box("licon", xc - 85, y, xc + 85, y + 170)
@@ -344,7 +359,8 @@ def moscap(d, kind, x, fingers, w, gate_net, drain_net, source_net, margin):
         else:
             d.box("li", xc - 85, tap_y - 85, xc + 85, ys[0])
             d.drop(xc, ys[0], source_net)
-    return db.Box(xs[0] - 145 - margin, tap_y - 145 - margin, xs[-1] + 145 + margin, top + margin)
+            d.columns[source_net].append(xc)
+    return db.Box(xs[0] - 145 - margin, tap_y - 145 - margin, xs[-1] + 145 + margin, top + PAD + 430)
 
 
 def common_centroid(d, kind, centre, space):
@@ -361,6 +377,37 @@ def common_centroid(d, kind, centre, space):
             for x, count, side in places]
 
 
+def follower_links(d, kind, x_side_p, x_side_n):
+    """Each tile's G and S down to its own MOSCAP, and side P's two pieces joined on a shielded track."""
+    up = kind.upper()
+    t_top = tile_rows(kind)["t"][-1]
+    left, right = d.rows[f"G{up}P"]
+    (middle,) = d.rows[f"G{up}N"]
+
+    # Each riser lands on a finger of its own MOSCAP, so it runs over that MOSCAP
+    # and its well rather than over the other side or the substrate.
+    for side, x0, (gates, y) in (("P", x_side_p, (left[0], left[1])),
+                                 ("N", x_side_n, middle)):
+        inside = [gate for gate in gates if gate >= x0 + 1000]
+        x = gates[-1] if side == "P" or not inside else inside[0]
+        d.via1(x, y)
+        d.risers.append((x, G_TRACK, y))
+        source = min(d.columns[f"S{up}{side}"], key=lambda column: abs(column - x - 1200))
+        d.via2(source, S_TRACK)
+        d.jumpers.append((source, t_top, f"S{up}{side}"))
+        if side == "N":
+            d.texts.append(("met2", f"G{up}N", x0 + 300, G_TRACK))
+
+    # side P's pieces meet on the top track from their inner fingers; its li shield
+    # on SP is tied down in the two gaps beside side N
+    gate_net = f"G{up}P"
+    d.drop(left[0][-1], left[1], gate_net)
+    d.drop(right[0][0], right[1], gate_net)
+    gaps = ((max(d.columns[f"S{up}P"][:len(d.columns[f"S{up}P"]) // 2]) + min(d.columns[f"S{up}N"])) // 2,
+            (max(d.columns[f"S{up}N"]) + min(d.columns[f"S{up}P"][len(d.columns[f"S{up}P"]) // 2:])) // 2)
+    d.shields[gate_net] = (f"S{up}P", [x // 5 * 5 for x in gaps])
+
+
 def draw():
     d = Drawing()
     width = slot_geometry()[-1]
@@ -369,12 +416,20 @@ def draw():
     x_np, x_nn = 0, width + 2020
     x_pp = x_nn + width + 6500
     x_pn = x_pp + width + 2200
-    islands = trim_tile(d, "n", x_np, "GNP", "SNP", "GON", False) + trim_tile(d, "n", x_nn, "GNN", "SNN", "GOP", True)
-    wells = trim_tile(d, "p", x_pp, "GPP", "SPP", "GON", False) + trim_tile(d, "p", x_pn, "GPN", "SPN", "GOP", True)
+    islands = trim_tile(d, "n", x_np, "GON") + trim_tile(d, "n", x_nn, "GOP")
+    wells = trim_tile(d, "p", x_pp, "GON") + trim_tile(d, "p", x_pn, "GOP")
 
     # followers under the tiles
     islands += common_centroid(d, "n", (x_np + x_nn + width) // 2, 1800)
     wells += common_centroid(d, "p", (x_pp + x_pn + width) // 2, 2200)
+    follower_links(d, "n", x_np, x_nn)
+    follower_links(d, "p", x_pp, x_pn)
+
+    # each MOSCAP's well reaches up into its own tile's where that tile is above it
+    for group in (islands, wells):
+        tile_p, tile_n, left, middle, _ = group
+        for piece, tile in ((left, tile_p), (middle, tile_n)):
+            group.append(db.Box(max(piece.left, tile.left), piece.top, min(piece.right, tile.right), tile.bottom))
     for well in wells:
         d.box("nwell", well.left, well.bottom, well.right, well.top)
 
