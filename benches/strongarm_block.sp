@@ -1,7 +1,7 @@
-StrongARM comparator block bench: offset, 1 mV resolution time and power
+StrongARM comparator block bench: threshold, 1 mV resolution time and power
 
-.param half={vdd/2}
-.param step=1m
+.csparam half={vdd/2}
+.csparam supply={vdd}
 
 * supplies, one for each comparator
 vsupply_a VDD_A 0 {vdd}
@@ -25,8 +25,8 @@ rlb lbs lb 50
 ra as a 50
 rab abs ab 50
 
-* offset input, a staircase of 1 mV a cycle stepping at each CLK rise
-vramp ramp 0 pwl(
+* coarse search, a staircase of 1 mV a cycle stepping at each CLK rise
+vcoarse coarse 0 pwl(
 + 0 0.0325 24.95n 0.0325 25.05n 0.0335 49.95n 0.0335 50.05n 0.0345 74.95n 0.0345 75.05n 0.0355
 + 99.95n 0.0355 100.05n 0.0365 124.95n 0.0365 125.05n 0.0375 149.95n 0.0375 150.05n 0.0385 174.95n 0.0385 175.05n 0.0395
 + 199.95n 0.0395 200.05n 0.0405 224.95n 0.0405 225.05n 0.0415 249.95n 0.0415 250.05n 0.0425 274.95n 0.0425 275.05n 0.0435
@@ -42,60 +42,124 @@ vramp ramp 0 pwl(
 + 1199.95n 0.0795 1200.05n 0.0805 1224.95n 0.0805 1225.05n 0.0815 1249.95n 0.0815 1250.05n 0.0825 1274.95n 0.0825 1275.05n 0.0835
 + 1299.95n 0.0835 1300.05n 0.0845 1324.95n 0.0845 1325.05n 0.0855 1349.95n 0.0855 1350.05n 0.0865 1374.95n 0.0865 1375.05n 0.0875
 + 1399.95n 0.0875 1400.05n 0.0885 1424.95n 0.0885 1425.05n 0.0895 1449.95n 0.0895 1450.05n 0.0905 1474.95n 0.0905 1475.05n 0.0915)
-eramp_p ramp_ps 0 value={vcm + v(ramp)/2}
-eramp_n ramp_ns 0 value={vcm - v(ramp)/2}
-rramp_p ramp_ps INP_A 50
-rramp_n ramp_ns INN_A 50
-Xoffset INP_A INN_A REFP REFN l lb a ab Q_A QB_A TQ_A VDD_A 0 motra_strongarm
-einput_a input_a 0 INP_A INN_A 1
-etap tap 0 REFP REFN 1
-cq_a Q_A 0 10f
-cqb_a QB_A 0 10f
-ctq_a TQ_A 0 5f
 
-* resolution input, +1 mV and -1 mV of overdrive in turn
-vtoggle_p toggle_ps 0 pulse({vcm + 0.03175} {vcm + 0.03075} 24.95n 0.1n 0.1n 24.9n 50n)
-vtoggle_n toggle_ns 0 pulse({vcm - 0.03175} {vcm - 0.03075} 24.95n 0.1n 0.1n 24.9n 50n)
-rtoggle_p toggle_ps INP_B 50
-rtoggle_n toggle_ns INN_B 50
-Xresolve INP_B INN_B REFP REFN l lb a ab Q_B QB_B TQ_B VDD_B 0 motra_strongarm
+* fine search, 0.1 mV a cycle from 1 mV below the coarse threshold to 1 mV above it
+vfine fine 0 pwl(
++ 0 -0.0010 124.95n -0.0010 125.05n -0.0009 149.95n -0.0009 150.05n -0.0008 174.95n -0.0008 175.05n -0.0007 199.95n -0.0007
++ 200.05n -0.0006 224.95n -0.0006 225.05n -0.0005 249.95n -0.0005 250.05n -0.0004 274.95n -0.0004 275.05n -0.0003 299.95n -0.0003
++ 300.05n -0.0002 324.95n -0.0002 325.05n -0.0001 349.95n -0.0001 350.05n 0.0000 374.95n 0.0000 375.05n 0.0001 399.95n 0.0001
++ 400.05n 0.0002 424.95n 0.0002 425.05n 0.0003 449.95n 0.0003 450.05n 0.0004 474.95n 0.0004 475.05n 0.0005 499.95n 0.0005
++ 500.05n 0.0006 524.95n 0.0006 525.05n 0.0007 549.95n 0.0007 550.05n 0.0008 574.95n 0.0008 575.05n 0.0009 599.95n 0.0009
++ 600.05n 0.0010)
+
+* resolution input, +1 mV and -1 mV about the fine threshold in turn
+vtoggle toggle 0 pulse(0.001 -0.001 24.95n 0.1n 0.1n 24.9n 50n)
+
+* input drive
+* The control script sets the centre and picks one pattern for each run.
+vcentre centre 0 0
+vuse_coarse use_coarse 0 1
+vuse_fine use_fine 0 0
+vuse_toggle use_toggle 0 0
+bdrive drive 0 v=v(centre) + v(coarse)*v(use_coarse) + v(fine)*v(use_fine) + v(toggle)*v(use_toggle)
+edrive_p drive_ps 0 value={vcm + v(drive)/2}
+edrive_n drive_ns 0 value={vcm - v(drive)/2}
+rdrive_p drive_ps INP 50
+rdrive_n drive_ns INN 50
+etap tap 0 REFP REFN 1
+
+* comparator under test
+Xcomparator INP INN REFP REFN l lb a ab Q QB TQ VDD_A 0 motra_strongarm
+cq Q 0 10f
+cqb QB 0 10f
+ctq TQ 0 5f
+
+* second comparator on the tap
+* Each tap of the sub-ADC feeds two comparators, the second with its reference
+* crossed over, so this one loads the tap as its partner does and always decides high.
+Xpartner INP INN REFN REFP l lb a ab Q_B QB_B TQ_B VDD_B 0 motra_strongarm
 cq_b Q_B 0 10f
 cqb_b QB_B 0 10f
 ctq_b TQ_B 0 5f
 
-.save v(l) v(a) v(input_a) v(tap) v(Q_A) v(QB_A) v(TQ_A) v(Q_B) v(QB_B) v(TQ_B)
-+ i(vsupply_a) i(vsupply_b)
-.tran 0.1n 1500n
+.save v(l) v(coarse) v(fine) v(tap) v(Q) v(QB) v(TQ) i(vsupply_a) i(vsupply_b)
 
-* offset, the first cycle that decides high
-* The staircase ends a cycle's step halfway between the two inputs either side of the flip.
-.meas tran flip_s WHEN v(Q_A)=half RISE=1 TD=60n
-.meas tran flip_input FIND v(input_a) WHEN v(Q_A)=half RISE=1 TD=60n
-.meas tran offset_mv param='(flip_input - step/2 - 0.0625)*1000'
+.control
+* A failed meas leaves its vector as it was. Every measure that a later run
+* rests on is therefore preset to -1 and checked, and the script stops there.
+* Each tran starts a new plot, so the thresholds pass between runs as variables.
+
+* coarse search and power from power-up
+tran 0.1n 1500n
+let flip_s = -1
+meas tran flip_s when v(Q)=$&half rise=1 td=60n
+if flip_s < 0
+  echo "coarse search: no decision"
+  quit 1
+end
+meas tran flip_level find v(coarse) when v(Q)=$&half rise=1 td=60n
+let coarse_threshold = flip_level - 0.5e-3
+set coarse_threshold = "$&coarse_threshold"
 
 * registered code follows the latch
-.meas tran tq_flip_s WHEN v(TQ_A)=half RISE=1 TD=60n
-.meas tran register_delay_ns param='(tq_flip_s - flip_s)*1e9'
-
-* 1 mV resolution, cycles 5 (+1 mV) and 6 (-1 mV)
-.meas tran l_rise_up WHEN v(l)=half RISE=5
-.meas tran q_rise_up WHEN v(Q_B)=half RISE=1 TD=100n
-.meas tran l_rise_down WHEN v(l)=half RISE=6
-.meas tran qb_rise_down WHEN v(QB_B)=half RISE=1 TD=125n
-.meas tran resolve_up_ns param='(q_rise_up - l_rise_up)*1e9'
-.meas tran resolve_down_ns param='(qb_rise_down - l_rise_down)*1e9'
-.meas tran resolve_ns param='max(resolve_up_ns, resolve_down_ns)'
+meas tran tq_flip_s when v(TQ)=$&half rise=1 td=60n
+let register_delay_ns = (tq_flip_s - flip_s)*1e9
 
 * kickback on the tap difference, last cycle before the flip search starts
-.meas tran tap_max MAX v(tap) FROM=200n TO=250n
-.meas tran tap_min MIN v(tap) FROM=200n TO=250n
-.meas tran kick_peak_mv param='(max(tap_max - 0.0625, 0.0625 - tap_min))*1000'
-.meas tran tap_at_sample FIND v(tap) AT=237.6n
-.meas tran kick_sampled_mv param='(tap_at_sample - 0.0625)*1000'
+meas tran tap_max max v(tap) from=200n to=250n
+meas tran tap_min min v(tap) from=200n to=250n
+meas tran tap_at_sample find v(tap) at=237.6n
+let kick_above = tap_max - 0.0625
+let kick_below = 0.0625 - tap_min
+let kick_peak_mv = 500*(kick_above + kick_below + abs(kick_above - kick_below))
+let kick_sampled_mv = 1000*(tap_at_sample - 0.0625)
 
-* power of one comparator, 40 cycles of the offset search
-.meas tran supply_a AVG i(vsupply_a) FROM=500n TO=1500n
-.meas tran supply_b AVG i(vsupply_b) FROM=500n TO=1500n
-.meas tran power_uw param='-supply_a*vdd*1e6'
-.meas tran power_toggling_uw param='-supply_b*vdd*1e6'
+* comparator power, 40 cycles of the search
+meas tran supply_search avg i(vsupply_a) from=500n to=1500n
+let power_uw = -supply_search*supply*1e6
+print register_delay_ns kick_peak_mv kick_sampled_mv power_uw
+
+* fine search, 5 cycles at the bottom step first
+alter vcentre dc=$coarse_threshold
+alter vuse_coarse dc=0
+alter vuse_fine dc=1
+tran 0.1n 625n
+meas tran q_settled find v(Q) at=124n
+let fine_flip_s = -1
+meas tran fine_flip_s when v(Q)=$&half rise=1 from=137.5n
+if fine_flip_s < 0 | q_settled > half
+  echo "fine search: no decision within 1 mV of the coarse threshold"
+  quit 1
+end
+meas tran fine_level find v(fine) when v(Q)=$&half rise=1 from=137.5n
+let threshold = $coarse_threshold + fine_level - 0.05e-3
+set threshold = "$&threshold"
+let offset_mv = (threshold - 0.0625)*1000
+print offset_mv
+
+* resolution about the threshold, cycles 6 (+1 mV) and 7 (-1 mV) and again 8 and 9
+* Each output edge is searched from its own l edge to the end of that cycle, so
+* a cycle that does not decide fails rather than finding a later one.
+alter vcentre dc=$threshold
+alter vuse_fine dc=0
+alter vuse_toggle dc=1
+tran 0.1n 300n
+meas tran l_rise_up when v(l)=$&half rise=1 from=160n to=165n
+meas tran q_rise_up when v(Q)=$&half rise=1 from=162.5n to=175n
+meas tran l_rise_down when v(l)=$&half rise=1 from=185n to=190n
+meas tran qb_rise_down when v(QB)=$&half rise=1 from=187.5n to=200n
+meas tran l_rise_up_again when v(l)=$&half rise=1 from=210n to=215n
+meas tran q_rise_up_again when v(Q)=$&half rise=1 from=212.5n to=225n
+meas tran l_rise_down_again when v(l)=$&half rise=1 from=235n to=240n
+meas tran qb_rise_down_again when v(QB)=$&half rise=1 from=237.5n to=250n
+let resolve_up_ns = (q_rise_up - l_rise_up)*1e9
+let resolve_down_ns = (qb_rise_down - l_rise_down)*1e9
+let resolve_ns = 0.5*(resolve_up_ns + resolve_down_ns + abs(resolve_up_ns - resolve_down_ns))
+let repeat_up_ps = abs(q_rise_up_again - l_rise_up_again - q_rise_up + l_rise_up)*1e12
+let repeat_down_ps = abs(qb_rise_down_again - l_rise_down_again - qb_rise_down + l_rise_down)*1e12
+let resolve_repeat_ps = 0.5*(repeat_up_ps + repeat_down_ps + abs(repeat_up_ps - repeat_down_ps))
+meas tran supply_toggling avg i(vsupply_a) from=100n to=300n
+let power_toggling_uw = -supply_toggling*supply*1e6
+print resolve_up_ns resolve_down_ns resolve_ns resolve_repeat_ps power_toggling_uw
+.endc
 .end
