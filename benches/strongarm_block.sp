@@ -75,8 +75,8 @@ cqb QB 0 10f
 ctq TQ 0 5f
 
 * second comparator on the tap
-* Each tap of the sub-ADC feeds two comparators, the second with its reference
-* crossed over, so this one loads the tap as its partner does and always decides high.
+* The sub-ADC feeds each tap to two comparators, the second with its reference
+* crossed over. This copy loads the tap in the same way and always decides high.
 Xpartner INP INN REFN REFP l lb a ab Q_B QB_B TQ_B VDD_B 0 motra_strongarm
 cq_b Q_B 0 10f
 cqb_b QB_B 0 10f
@@ -97,6 +97,8 @@ if flip_s < 0
   echo "coarse search: no decision"
   quit 1
 end
+* The threshold lies between the first level that decides high and the one
+* before it, so it is taken halfway between them.
 meas tran flip_level find v(coarse) when v(Q)=$&half rise=1 td=60n
 let coarse_threshold = flip_level - 0.5e-3
 set coarse_threshold = "$&coarse_threshold"

@@ -73,10 +73,10 @@ Summary
      - works, IBP out of compliance on the bench's load
      - works
    * - strongarm (none)
-     - bench fails, no resolution time
-     - bench fails, no resolution time
-     - bench fails, no resolution time
-     - resolution figure wrong (400.8 ns)
+     - works, 1 mV resolution 0.98 ns
+     - works, 0.99 ns
+     - works, 1.50 ns
+     - works, 1.15 ns
    * - sampler (none)
      - works
      - works
@@ -96,8 +96,7 @@ Summary
 The residue path is the only block that fails as a design. It trims to 4.00
 at both crossings at 1.98 V and reaches no more than 2.07 at either crossing
 at 1.62 V, as at ss_cold, where the gain is 2.35 at code 0 and 3.05 at code
-31 (headroom bench). The StrongARM failure is the bench's, and it fails
-the same way at tt. No row of the limits reads the clock generator, bias,
+31 (headroom bench). No row of the limits reads the clock generator, bias,
 StrongARM or sampler benches.
 
 Clock generator
@@ -240,18 +239,33 @@ amplifier's IBP is in compliance.
 StrongARM comparator
 --------------------
 
-The bench fails at three crossings. signoff voids those runs because the 1 mV
-resolution measure finds no decision, and the other figures below are read
-from the runs' logs. The bench toggles its second comparator by +1 and -1 mV
-around the ideal 62.5 mV threshold, but the comparator's offset without
-mismatch is -2.3 to -4.5 mV, so both inputs decide alike and Q never toggles.
-At ff_hot_rc_high the measure catches a rise 16 cycles later and prints
-400.8 ns, which is not a resolution time. tt (-2.5 mV) and ss_cold
-(-3.5 mV) fail in the same way. The bench should toggle around the threshold
-that its own offset search finds.
+The block deck drives one comparator on the tap model (62.5 mV through the
+ladder's 4 kohm and 1 pF). A second comparator sits on the same tap with its
+reference crossed over, as the sub-ADC pairs them on each tap, and always
+decides high. The deck runs three transients from power-up:
+
+1. A coarse staircase of 1 mV a cycle from 32.5 mV finds the first level that
+   decides high. The same run gives the register delay, the kickback and the
+   search power.
+2. A fine staircase of 0.1 mV a cycle covers 1 mV either side of the coarse
+   threshold, after five cycles at its bottom step. The threshold is taken
+   halfway between the first level that decides high and the one before it,
+   so it is known to 0.05 mV.
+3. The input toggles by +1 mV and -1 mV about that threshold. The resolution
+   time is read from l's rising edge to Q's rise (+1 mV, cycle 6) and to QB's
+   rise (-1 mV, cycle 7). Each output edge is searched only from its own l
+   edge to the end of that cycle, so a cycle that does not decide fails the
+   run rather than finding a later edge. Cycles 8 and 9 repeat the pair and
+   agree to 0.1 ps or better at every corner.
+
+The deck stops at the first search that finds no decision, and prints no
+figure that rests on it. The offset is the threshold less 62.5 mV, read from
+the levels of the input sources. The old deck read the input pins at Q's
+edge, where the kickback had moved them, and so quoted -2.3 to -4.5 mV.
 
 Neither the cell nor the bench holds a kit resistor or capacitor, so
-ss_cold_rc_low gives ss_cold's figures and ff_hot_rc_high gives ff_hot's.
+ss_cold_rc_low gives ss_cold's figures and ff_hot_rc_high gives ff_hot's
+(the runs at ss_cold and ff_hot match them in every digit printed).
 
 .. list-table::
    :header-rows: 1
@@ -262,30 +276,69 @@ ss_cold_rc_low gives ss_cold's figures and ff_hot_rc_high gives ff_hot's.
      - ss_cold_rc_low
      - ff_hot_rc_high
    * - Offset, no mismatch (mV)
-     - -2.27
-     - -2.55
-     - -3.50
-     - -4.55
-   * - 1 mV resolution time (ns)
-     - failed
-     - failed
-     - failed
-     - 400.8 (wrong)
+     - -3.25
+     - -2.05
+     - -2.95
+     - -3.15
+   * - 1 mV resolution time, up and down (ns)
+     - 0.976, 0.973
+     - 0.977, 0.988
+     - 1.412, 1.499
+     - 1.154, 0.787
    * - Latch to registered code (ns)
-     - 3.33
-     - 3.29
-     - 2.42
-     - 3.44
+     - 3.32
+     - 3.20
+     - 2.92
+     - 3.38
    * - Kickback on the tap, peak and sampled (mV)
-     - 1.67, 0.151
-     - 1.72, 0.154
-     - 1.74, 0.168
-     - 1.60, 0.146
+     - 1.52, 0.150
+     - 1.50, 0.152
+     - 1.58, 0.166
+     - 1.56, 0.144
    * - Power, offset search and toggling (uW)
-     - 13.7, 13.8
-     - 10.7, 10.8
-     - 9.5, 9.6
-     - 16.3, 19.7
+     - 13.7, 19.3
+     - 10.7, 14.6
+     - 9.5, 13.1
+     - 16.4, 24.7
+
+At the locked corners the same deck gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (locked)
+     - ss_cold (locked)
+     - ff_hot (locked)
+   * - Offset, no mismatch (mV)
+     - -2.65
+     - -2.95
+     - -3.15
+   * - 1 mV resolution time, up and down (ns)
+     - 0.941, 0.952
+     - 1.412, 1.499
+     - 1.154, 0.787
+   * - Power, offset search and toggling (uW)
+     - 12.0, 16.6
+     - 9.5, 13.1
+     - 16.4, 24.7
+
+Every figure in this section is from the schematic, in runs of ``signoff sim
+benches/crossings.toml strongarm --corner NAME`` made one corner at a
+time (build/signoff/sa_NAME), not in a ``make crossings`` run. The toggling
+power now includes the decisions flipping every cycle, and the kickback comes
+from the comparator under test on its staircase and its partner deciding
+high.
+
+At ff_hot the up decision is 0.37 ns slower than the down one, where
+elsewhere the two agree within 0.09 ns. Check runs of the ff_hot deck in plain
+ngspice, outside signoff and without its start-up file, moved the toggle to
++2 and -2 mV (0.78 and 0.79 ns) and to +0.5 and -0.5 mV (0.86 and 0.79 ns).
+The down time hardly follows the overdrive, which suggests that the toggled
+input sees a threshold other than the staircase's, as if the comparator
+remembered earlier decisions. The cause is not yet found, and until it is the
+ff_hot up figure is a 1 mV resolution time only about the staircase's
+threshold.
 
 Sampler and sub-DAC
 -------------------

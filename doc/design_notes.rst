@@ -526,10 +526,10 @@ Its gate ratio falls to 2.8 and the gain to 1.65 at best. At ss, -20 C with
 low passives, the bias currents rise, VBP falls to 0.14 V, and the p gates
 reach -0.63 V, where their isolation switches conduct, so the gain is 1.39
 to 1.51. Both come from the shared OUT and stay open with the separate
-outputs. The StrongARM block deck failed its own resolution measure,
-because it toggles +-1 mV around the ideal threshold while the comparator's
-offset is -2.3 to -4.5 mV. That is a fault of the deck, which should toggle
-around the threshold its own offset search finds.
+outputs. The StrongARM block deck now finds the comparator's threshold
+(offset -2.05 to -3.25 mV) before it toggles the input by 1 mV about it, and
+resolves in 0.79 to 1.50 ns at every crossing and locked corner. At ff_hot
+the up and down times differ by 0.37 ns, which is not yet explained.
 
 Mismatch
 --------
