@@ -170,6 +170,9 @@ and 31 (gain at an input of +-0.1 V):
    * - 4 with 6 pF of Cdeg on the n followers
      - 4.24, 4.59, 4.43
      - 1.20 to 1.31 V
+   * - 5. 6 pF of Cdeg on the n followers, IBN 13 uA, IBP 24 uA
+     - 3.81, 4.29, 4.48
+     -
 
 With the stronger bias the gain stops rising with the code: the n follower
 that drives OUT up enters triode against its sagging Cdeg, and a set unit
@@ -177,6 +180,21 @@ raises OUT's common mode as well as its current. More Cdeg moved the ceiling
 up but not the slope. The trim rows stay pending; the next step is to keep
 the n follower saturated at the top of the swing (Cdeg and its supply switch)
 and to balance the n and p units so the common mode holds over the codes.
+
+Attempt 5 is the design as built. The 6 pF Cdeg keeps the rising n follower
+out of triode, and the weaker bias brings code 0 back under 4.00. The trim
+bench at tt (schematic, one run of the trim bench alone) gives 3.995 at code
+7, a largest step of 1.15 % and a range that passes 4.00 by 4.7 % on its
+short side, so the three trim rows hold at tt. The gain dips by 1.1 % from
+code 0 to code 1, and by up to 0.5 % above code 25. The compression at an input
+of 0.1 V against 0.025 V fell from 4.0 % to 0.6 % at code 0 (residue-path
+runs at tt, scratch decks). The corners still lie outside the trim's reach.
+At ff_hot the gain is 4.48 at code 0 and 4.62 at code 31, and at ss_cold it
+reaches only 3.70 at code 31 (same scratch runs, chord gain at +-0.1 V). The
+corner spread is now about 3.1 to 4.6, against a trim range of about 20 %.
+At tt the thd bench gives 50.3 dB at trim code 7 (38.7 dB before), and the
+stage bench gives a residue error of 0.78 % FS (1.55 % before) with 0.71 mW
+(each bench run alone at tt, schematic).
 
 Bias
 ----

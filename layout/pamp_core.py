@@ -15,7 +15,7 @@ TRIM_UNIT_W = {"n": 0.42, "p": 0.84}
 TRIM_L = 0.15
 SWITCH_W = (0.42, 0.42, 0.42, 0.84, 1.68)
 SWITCH_L = 0.15
-CDEG_SIDE = 31.6
+CDEG_SIDE = {"n": 54.8, "p": 31.6}
 
 # drawing choices
 NMOSCAP_FINGERS, PMOSCAP_FINGERS = 4, 8
@@ -451,22 +451,25 @@ def draw():
         d.tracks[net] = base + n * PITCH
 
     # Cdeg: top plates on met4, one met3 bottom plate at VSS reaching down over the VSS track
-    side, space = nm(CDEG_SIDE), 2000
-    total = 4 * side + 3 * space
+    nets = ["CDNP", "CDNN", "CDPP", "CDPN"]
+    sides = [nm(CDEG_SIDE["n"]), nm(CDEG_SIDE["n"]), nm(CDEG_SIDE["p"]), nm(CDEG_SIDE["p"])]
+    space = 2000
+    total = sum(sides) + 3 * space
     x = ((outline.left + x_pn + width) // 2 - total // 2) // 5 * 5
     y = d.tracks["VSS"] + 2150
-    d.box("met3", x - 140, d.tracks["VSS"] - 300, x + total + 140, y + side + 140)
+    d.box("met3", x - 140, d.tracks["VSS"] - 300, x + total + 140, y + max(sides) + 140)
     for xv in range(x + 500, x + total - 300, 1000):
         d.box("via2", xv - 100, d.tracks["VSS"] - 100, xv + 100, d.tracks["VSS"] + 100)
     d.reach["VSS"] += [x, x + total]
-    for n, net in enumerate(["CDNP", "CDNN", "CDPP", "CDPN"]):
-        x0 = x + n * (side + space)
+    x0 = x
+    for net, side in zip(nets, sides):
         d.box("capm", x0, y, x0 + side, y + side)
         d.box("met4", x0 + 100, y + 100, x0 + side - 100, y + side - 100)
         for xv in range(x0 + 800, x0 + side - 700, 2000):
             for yv in range(y + 800, y + side - 700, 2000):
                 d.box("via3", xv, yv, xv + 200, yv + 200)
         d.texts.append(("met4", net, x0 + side // 2, y + side // 2))
+        x0 += side + space
     return d
 
 

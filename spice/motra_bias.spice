@@ -61,8 +61,9 @@ Xkick_clear kick VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd
 Xkick_vp VP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xkick_vpc VPC kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* IBN: seventeen 1 uA units, sourcing
-* 17 against IBP's 32 uA puts OUT's common mode at VCMO at tt
+* IBN: thirteen 1 uA units, sourcing
+* 13 against IBP's 24 uA keeps the ratio that centres OUT's common mode, at an
+* overlap current that gives 4.00 near trim code 7 at tt
 Xibn_p1 ibn_1 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 Xibn_c1 IBN VPC ibn_1 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibn_p2 ibn_2 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
@@ -89,16 +90,8 @@ Xibn_p12 ibn_12 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.
 Xibn_c12 IBN VPC ibn_12 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibn_p13 ibn_13 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 Xibn_c13 IBN VPC ibn_13 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibn_p14 ibn_14 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-Xibn_c14 IBN VPC ibn_14 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibn_p15 ibn_15 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-Xibn_c15 IBN VPC ibn_15 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibn_p16 ibn_16 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-Xibn_c16 IBN VPC ibn_16 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibn_p17 ibn_17 VPO VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=2.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-Xibn_c17 IBN VPC ibn_17 VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* IBP: eight 4 uA units, sinking
+* IBP: six 4 uA units, sinking
 * No cascode here: VBP sits near 0.3 V, below a cascode's compliance.
 Xibp_n1 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibp_n2 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -106,8 +99,6 @@ Xibp_n3 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 Xibp_n4 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibp_n5 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibp_n6 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibp_n7 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibp_n8 IBP VN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimate
 Cwire_VP VP VSS 5f

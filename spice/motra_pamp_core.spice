@@ -14,9 +14,11 @@ Xmos_pp DPP GPP SPP SPP sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.5
 Xmos_pn DPN GPN SPN SPN sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Cdeg supply capacitors
-* 2 pF: the n follower's 60 fC a cycle sags it by about 30 mV
-XCdeg_np CDNP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-XCdeg_nn CDNN VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 6 pF on the n side: with 2 pF the n follower that drives OUT up ran into
+* triode against its sagging Cdeg, which compressed the residue and bent the
+* trim. 2 pF on the p side, whose follower keeps 0.6 V or more across it.
+XCdeg_np CDNP VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+XCdeg_nn CDNN VSS sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 XCdeg_pp CDPP VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XCdeg_pn CDPN VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
