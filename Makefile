@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: check test layout signoff stage pamp trim clkgen bias budget headroom mismatch crossings
+.PHONY: check test layout signoff stage centres pamp trim clkgen bias budget headroom mismatch crossings
 
 check: test layout signoff
 	@echo "== signoff/pending"
@@ -29,6 +29,10 @@ signoff:
 # the whole stage at one corner, printing its figures
 stage:
 	$(SIGNOFF) sim signoff/motra.toml stage --corner $(CORNER)
+
+# the whole stage on held inputs at each code region's centre
+centres:
+	$(SIGNOFF) sim signoff/motra.toml centres --corner $(CORNER)
 
 pamp:
 	$(SIGNOFF) sim signoff/motra_pamp.toml pamp --corner $(CORNER)

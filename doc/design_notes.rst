@@ -271,6 +271,34 @@ proportional to temperature, which unequal pair geometry corrects (within
 on the kit's fitted threshold drift over size, and mismatch was not
 characterised.
 
+Gain over temperature
+~~~~~~~~~~~~~~~~~~~~~
+
+The tempco bench (tt, code found at 27 C, schematic, each run alone) was run
+three times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Gain at -20, 27, 85 C
+     - Deviation from 4.00
+   * - 2 pF Cdeg, IBN 17 uA, IBP 32 uA
+     - 4.09, 4.03, 3.62
+     - 9.5 %
+   * - 6 pF Cdeg on the n side, IBN 13 uA, IBP 24 uA (as built)
+     - 3.98, 4.00, 3.81
+     - 4.7 %
+   * - as built, branch B of the PTAT core at 3.6/4.3 in place of 2.9/3.9
+     - 3.93, 3.99, 3.83
+     - 4.3 %
+
+The third row steepens the cell's current from 1.180 to 1.202 times its
+27 C value at 85 C, and from 0.834 to 0.814 times at -20 C (bias block deck
+at tt). The gain at 85 C rose by only 0.4 %, and the gain at -20 C fell by
+1.4 %, so the hot loss does not come from the current alone. The cell was
+left as it was. The row stays open at 4.7 %.
+
 Clock generator
 ---------------
 

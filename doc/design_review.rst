@@ -87,8 +87,8 @@ exist yet.
      - headroom bench (make headroom): 53 devices over 1.98 V at tt, most for under 1 ns, open
    * - F5: nMOSCAP body needs a deep n-well
      - moderate
-     - well junction estimates on the source nodes until the core is drawn
-     - layout not drawn
+     - nMOSCAPs drawn in a deep n-well; the stage benches keep the well junction estimates on the source nodes until they move to the extracted core
+     - drawn configuration (DRC, LVS, extraction); the stage benches' move to the extracted core is open
    * - F6: CPU of the residue path
      - serious
      - KLU, 50 ps step cap, shorter benches
@@ -103,8 +103,8 @@ exist yet.
      - pamp bench (gain change with a 0.5 ns shorter a)
    * - F13: n follower in triode against a drooping Cdeg
      - serious
-     - 2 pF Cdeg; the gate budget run shows the n follower in triode at -0.1 V
-     - pamp bench (Cdeg sag); open
+     - 6 pF Cdeg on the n followers, 2 pF on the p followers
+     - trim and thd benches: at tt the trim rises by at most 1.15 % a code and THD is 50.3 dB (each bench alone at tt); the corners stay outside the trim's reach
    * - F14: compression over amplitude
      - serious
      - THD judged at the corner's trim code

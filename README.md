@@ -66,6 +66,7 @@ stage benches stay on the schematic core.
 |---|---|
 | `make check` | pytest on the measurement code, the drawn core, then `signoff run` whole on every configuration in signoff/ (side by side), then prints signoff/pending |
 | `make stage` | the whole stage at tt (`CORNER=ss_cold` or `ff_hot` for the others): trim search, then 100 conversions of a coherent sine |
+| `make centres` | the whole stage on held inputs at the centre of each code region, where the ideal residue is zero whatever the gain |
 | `make pamp` | the residue path at the mid-scale forced code: trim search, gate ratios, OUT's common mode, Cdeg sag, carry-over, gain with a 0.5 ns shorter a |
 | `make trim` | gain at all 32 trim codes |
 | `make clkgen`, `make bias` | the clock generator's phases and gaps, the bias cell's currents and start-up |
