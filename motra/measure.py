@@ -223,29 +223,74 @@ def ideal_samples(t_edges, source, delay):
 
 # Gain trim
 
-def trim_search(gain_of_code, bits=5, target=GAIN):
-    if not callable(gain_of_code):
-        raise ValueError("gain_of_code: expected a function of the trim code")
+SWEEP_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+
+
+def _run_gains(gains_of_codes, codes, sweep):
+    values = gains_of_codes(list(codes), sweep)
+    if values is None or isinstance(values, (str, bytes)):
+        raise ValueError(f"gains for codes {list(codes)}: missing")
+    values = list(values)
+    if len(values) != len(codes):
+        raise ValueError(f"{len(values)} gains for codes {list(codes)}")
+    return {code: _scalar(f"gain at code {code}", value) for code, value in zip(codes, values)}
+
+
+def trim_branch(sweep):
+    """Last code of the swept curve's first monotonic stretch, from its lowest code."""
+    if not isinstance(sweep, dict) or len(sweep) < 2:
+        raise ValueError("sweep: expected gains at two codes or more")
+    order = sorted(sweep)
+    direction = 0
+    for low, high in zip(order, order[1:]):
+        step = np.sign(sweep[high] - sweep[low])
+        if direction and step and step != direction:
+            return low
+        direction = direction or step
+    return order[-1]
+
+
+def trim_search(gains_of_codes, bits=5, target=GAIN, sweep_codes=SWEEP_CODES, passes=6):
+    """Trim code closest to TARGET, its gain, the sweep's gains and the refined gains.
+
+    GAINS_OF_CODES(codes, sweep) measures a list of codes in one run and returns their
+    gains in order. Only the first code of a run is measured straight after the settle, so
+    the sweep only predicts where to look. The code returned has its gain from the start of
+    a run and lies closer to TARGET than both its neighbours.
+    """
+    if not callable(gains_of_codes):
+        raise ValueError("gains_of_codes: expected a function of a list of trim codes")
     bits = _count("bits", bits)
     target = _scalar("target", target, positive=True)
+    passes = _count("passes", passes)
     top = 2**bits - 1
-    gains = {}
+    sweep_codes = _integers("sweep_codes", sweep_codes, 0, top)
+    if sweep_codes.size < 2 or np.unique(sweep_codes).size != sweep_codes.size:
+        raise ValueError(f"sweep_codes: need two distinct codes, got {list(sweep_codes)}")
+    sweep_codes = [int(c) for c in sweep_codes]
 
-    def gain(code):
-        if code not in gains:
-            gains[code] = _scalar(f"gain at code {code}", gain_of_code(code))
-        return gains[code]
+    # Past the first turn of the curve a set bit lowers the gain through the n follower's
+    # headroom rather than trimming it, so the search keeps to the stretch before the turn.
+    sweep = _run_gains(gains_of_codes, sweep_codes, True)
+    end = trim_branch(sweep)
+    order = [c for c in sorted(sweep) if c <= end]
+    curve = np.interp(np.arange(order[0], end + 1), order, [sweep[c] for c in order])
+    center = order[0] + int(np.argmin(np.abs(curve - target)))
 
-    # successive approximation: largest code whose gain stays at or below target
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        if gain(trial) <= target:
-            code = trial
-
-    candidates = [c for c in (code - 1, code, code + 1) if 0 <= c <= top]
-    best = min(candidates, key=lambda c: abs(gain(c) - target))
-    return best, gain(best)
+    # Each pass settles at the centre and walks to a neighbour that comes closer.
+    refined = {sweep_codes[0]: sweep[sweep_codes[0]]}
+    settled = {sweep_codes[0]}
+    for _ in range(passes):
+        neighbours = [c for c in (center - 1, center + 1) if 0 <= c <= top]
+        codes = ([] if center in settled else [center]) + [c for c in neighbours if c not in refined]
+        if codes:
+            refined.update(_run_gains(gains_of_codes, codes, False))
+            settled.add(codes[0])
+        best = min([center] + neighbours, key=lambda c: (abs(refined[c] - target), c != center))
+        if best == center:
+            return center, refined[center], sweep, refined
+        center = best
+    raise ValueError(f"trim search: no code settled as closest to {target} within {passes} passes")
 
 
 def trim_figures(gains, target=GAIN):

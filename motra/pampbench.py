@@ -16,6 +16,9 @@ TMAX = "50p"
 # OUT's common mode settles from the benches' start within about eight conversions.
 SETTLE = [0.0] * 10
 GAIN_INPUTS = [-0.1, 0.1]
+# A trim code change moves the gain for a conversion or two, so a code that is
+# to be compared with its neighbours gets a zero-input conversion before its pair.
+CHANGE = [0.0]
 # Gate, channel and Cdeg nodes of side P, which drives OUTN
 PROBES = {
     "gate_n": "xpamp.gnp", "gate_p": "xpamp.gpp", "top_n": "xnp", "top_p": "xpp",
@@ -117,26 +120,60 @@ class ResiduePath:
             worst = max(worst, residue.settle_error(values[:count]))
         return worst
 
-    def gain(self, code, name=None, probes=()):
-        inputs = SETTLE + GAIN_INPUTS
-        held, values, data = self.run(name or f"gain_{code}", inputs, code, probes)
+    def _settled(self, data, name):
         settle = self.settle(data, len(SETTLE))
         if settle > residue.SETTLE_LIMIT:
-            raise SimulationError(f"code {code}: zero-input conversions still differ by {settle * 1e3:.2f} mV")
+            raise SimulationError(f"{name}: zero-input conversions still differ by {settle * 1e3:.2f} mV")
+        return settle
+
+    def gain(self, code, name=None, probes=()):
+        name = name or f"gain_{code}"
+        held, values, data = self.run(name, SETTLE + GAIN_INPUTS, code, probes)
+        settle = self._settled(data, name)
         chosen = slice(len(SETTLE) - 1, None)
         return measure.fit_gain(held[chosen], values[chosen]), settle, data
 
+    def gains(self, codes, name, change=True):
+        """Gains at CODES from one run, the first straight after the settle."""
+        codes = list(codes)
+        if not codes:
+            raise ValueError(f"{name}: no trim codes")
+        if len(codes) == 1:
+            return [self.gain(codes[0], name)[0]]
+        group = (CHANGE if change else []) + GAIN_INPUTS
+        inputs = SETTLE + GAIN_INPUTS + group * (len(codes) - 1)
+        per_conversion = [codes[0]] * (len(SETTLE) + len(GAIN_INPUTS)) + [c for c in codes[1:] for _ in group]
+        held, values, data = self.run(name, inputs, per_conversion)
+        self._settled(data, name)
+        gains = []
+        for index in range(len(codes)):
+            low = len(SETTLE) + index * len(group)
+            gains.append(float((values[low + 1] - values[low]) / (held[low + 1] - held[low])))
+        return gains
+
 
 def search(path):
-    """Trim code closest to a gain of 4.00 at the path's corner, its gain, and every gain run."""
-    gains = {}
+    """Trim code closest to a gain of 4.00 at the path's corner, its gain, and the gains measured.
 
-    def gain_of(code):
-        gains[code] = path.gain(code, f"gain_{code}_{path.temp}")[0]
-        return gains[code]
+    The sweep's gains follow code changes and only steer the search
+    (measure.trim_search); the gain returned comes from a run that settled at
+    the code found.
+    """
+    runs = []
 
-    code, gain = measure.trim_search(gain_of)
-    return code, gain, gains
+    def gains_of(codes, sweep):
+        runs.append(codes)
+        return path.gains(codes, f"trim_{len(runs)}_{path.temp}", change=not sweep)
+
+    code, gain, sweep, refined = measure.trim_search(gains_of)
+    return code, gain, {"sweep": sweep, "refined": refined}
+
+
+def print_search(found):
+    for c, gain in sorted(found["sweep"].items()):
+        print(f"gain_sweep_code_{c} = {gain:.5f}")
+    for c, gain in sorted(found["refined"].items()):
+        print(f"gain_code_{c} = {gain:.5f}")
 
 
 def main():
@@ -146,8 +183,7 @@ def main():
         code, gain, gains = search(path)
         print(f"trim_code = {code}")
         print(f"gain_trimmed = {gain:.5f}")
-        for c in sorted(gains):
-            print(f"gain_code_{c} = {gains[c]:.5f}")
+        print_search(gains)
 
         # figures at the trim code, side P
         _, settle, data = path.gain(code, "figures", probes=list(PROBES))

@@ -293,14 +293,21 @@ def test_ideal_samples_rejects_bad_source():
 
 # Gain trim
 
-class Table:
-    def __init__(self, gains):
-        self.gains = list(gains)
-        self.calls = []
+class Runs:
+    """Gains from a table, one call a run; a code after the first of a run reads SHIFT high."""
 
-    def __call__(self, code):
-        self.calls.append(code)
-        return self.gains[code]
+    def __init__(self, gains, shift=0.0):
+        self.gains = list(gains)
+        self.shift = shift
+        self.runs = []
+
+    def __call__(self, codes, sweep):
+        self.runs.append((list(codes), sweep))
+        return [self.gains[c] + (self.shift if index else 0.0) for index, c in enumerate(codes)]
+
+    @property
+    def first(self):
+        return {codes[0] for codes, _ in self.runs}
 
 
 def linear(start, step):
@@ -315,40 +322,124 @@ def linear(start, step):
     (linear(3.53, 0.032), 15),
 ])
 def test_trim_search_finds_closest(gains, code):
-    table = Table(gains)
-    found, gain = m.trim_search(table)
+    runs = Runs(gains)
+    found, gain, sweep, refined = m.trim_search(runs)
     assert (found, gain) == (code, gains[code])
-    assert len(table.calls) <= 8
-    assert len(set(table.calls)) == len(table.calls)
+    assert sweep == {c: gains[c] for c in m.SWEEP_CODES}
+    assert found in runs.first
+    assert [kind for _, kind in runs.runs] == [True] + [False] * (len(runs.runs) - 1)
+    assert len(runs.runs) <= 2
+
+
+@pytest.mark.parametrize("gains, code", [
+    (linear(3.52, 0.03), 16),
+    (linear(3.53, 0.032), 15),
+    (linear(4.05, 0.01), 0),
+])
+def test_trim_search_falling_curve(gains, code):
+    found, gain, _, _ = m.trim_search(Runs(gains[::-1]))
+    assert (found, gain) == (31 - code, gains[code])
 
 
 def test_trim_search_lower_neighbour():
     gains = linear(3.53, 0.03)
-    gains[14], gains[15] = 3.999, 3.99
-    found, _ = m.trim_search(Table(gains))
-    assert found == 14
+    gains[15] = 3.995
+    runs = Runs(gains)
+    found, gain, _, refined = m.trim_search(runs)
+    assert (found, gain) == (15, 3.995)
+    assert found in runs.first
+    assert {14, 16} <= set(refined)
 
 
-def test_trim_search_matches_exhaustive_on_concave_tables():
+def test_trim_search_gain_from_start_of_run():
+    gains = linear(3.52, 0.03)
+    runs = Runs(gains, shift=0.02)
+    found, gain, sweep, refined = m.trim_search(runs)
+    assert (found, gain) == (16, gains[16])
+    assert sweep[24] == pytest.approx(gains[24] + 0.02)
+    assert refined[17] == pytest.approx(gains[17] + 0.02)
+
+
+def test_trim_search_matches_exhaustive_on_monotonic_tables():
     rng = np.random.default_rng(7)
     for _ in range(200):
         steps = np.sort(rng.uniform(0.005, 0.05, 31))[::-1]
         gains = rng.uniform(3.3, 4.2) + np.r_[0, np.cumsum(steps)]
-        table = Table(gains)
-        found, _ = m.trim_search(table)
-        assert found == int(np.argmin(np.abs(gains - 4.0)))
-        assert len(table.calls) <= 8
+        for table in (gains, gains[::-1]):
+            runs = Runs(table)
+            found, gain, _, _ = m.trim_search(runs)
+            assert (found, gain) == (int(np.argmin(np.abs(table - 4.0))), table[found])
+            assert len(runs.runs) <= 3
 
 
-def test_trim_search_rejects_bad_gain():
+def test_trim_search_misses_by_no_more_than_the_change_error():
+    rng = np.random.default_rng(11)
+    for _ in range(200):
+        steps = rng.uniform(0.005, 0.05, 31)
+        table = rng.uniform(3.3, 4.2) + np.r_[0, np.cumsum(steps)]
+        shift = rng.uniform(-0.01, 0.01)
+        found, gain, _, _ = m.trim_search(Runs(table, shift=shift))
+        assert gain == table[found]
+        assert abs(gain - 4.0) <= np.min(np.abs(table - 4.0)) + 2 * abs(shift)
+
+
+def test_trim_search_keeps_to_the_first_stretch():
+    # rises to code 8, then falls through 4.00 near code 20
+    gains = [4.03 + 0.009 * k for k in range(9)] + [4.102 - 0.021 * k for k in range(1, 24)]
+    runs = Runs(gains)
+    found, gain, _, _ = m.trim_search(runs)
+    assert (found, gain) == (0, 4.03)
+    assert m.trim_branch({c: gains[c] for c in m.SWEEP_CODES}) == 8
+
+
+def test_trim_search_climbs_to_a_peak_below_target():
+    gains = [3.08 - 0.0015 * (k - 26) ** 2 for k in range(32)]
+    runs = Runs(gains)
+    found, gain, _, _ = m.trim_search(runs)
+    assert (found, gain) == (26, gains[26])
+    with pytest.raises(ValueError, match="passes"):
+        m.trim_search(Runs(gains), passes=1)
+
+
+def test_trim_branch_in_both_orders():
+    rising = {0: 3.0, 8: 3.5, 16: 3.9, 24: 3.7, 31: 3.2}
+    assert m.trim_branch(rising) == 16
+    assert m.trim_branch({31 - c: g for c, g in rising.items()}) == 15
+    assert m.trim_branch({0: 4.2, 8: 4.0, 16: 4.0, 24: 3.8}) == 24
+    assert m.trim_branch({0: 4.2, 8: 3.9, 16: 4.1}) == 8
     with pytest.raises(ValueError):
-        m.trim_search(lambda code: float("nan"))
+        m.trim_branch({0: 4.0})
+
+
+def test_trim_search_rejects_bad_gains():
     with pytest.raises(ValueError):
-        m.trim_search(lambda code: None)
+        m.trim_search(lambda codes, sweep: [float("nan")] * len(codes))
+    with pytest.raises(ValueError):
+        m.trim_search(lambda codes, sweep: None)
+    with pytest.raises(ValueError):
+        m.trim_search(lambda codes, sweep: [4.0] * (len(codes) - 1))
+    with pytest.raises(ValueError):
+        m.trim_search(lambda codes, sweep: [None] + [4.0] * (len(codes) - 1))
+    with pytest.raises(ValueError):
+        m.trim_search(lambda codes, sweep: "4.0")
     with pytest.raises(ValueError):
         m.trim_search([4.0] * 32)
     with pytest.raises(ValueError):
-        m.trim_search(lambda code: 4.0, bits=0)
+        m.trim_search(lambda codes, sweep: [4.0] * len(codes), bits=0)
+    with pytest.raises(ValueError):
+        m.trim_search(lambda codes, sweep: [4.0] * len(codes), sweep_codes=[0, 0])
+    with pytest.raises(ValueError):
+        m.trim_search(lambda codes, sweep: [4.0] * len(codes), sweep_codes=[0, 32])
+
+
+def test_trim_search_missing_code_in_a_later_run():
+    gains = linear(3.52, 0.03)
+
+    def partial(codes, sweep):
+        return [gains[c] for c in (codes if sweep else codes[1:])]
+
+    with pytest.raises(ValueError, match="gains for codes"):
+        m.trim_search(partial)
 
 
 def test_trim_figures_large_step_first_short_top():
