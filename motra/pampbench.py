@@ -16,6 +16,8 @@ TMAX = "50p"
 # OUT's common mode settles from the benches' start within about eight conversions.
 SETTLE = [0.0] * 10
 GAIN_INPUTS = [-0.1, 0.1]
+# the same input after a -0.5 V and after a +0.5 V residue
+CARRY_INPUTS = [-0.125, 0.05, 0.125, 0.05]
 # A trim code change moves the gain for a conversion or two, so a code that is
 # to be compared with its neighbours gets a zero-input conversion before its pair.
 CHANGE = [0.0]
@@ -185,15 +187,16 @@ def main():
         print(f"gain_trimmed = {gain:.5f}")
         print_search(gains)
 
-        # figures at the trim code, side P
-        _, settle, data = path.gain(code, "figures", probes=list(PROBES))
+        # figures at the trim code, side P, then the carry-over steps
+        inputs = SETTLE + GAIN_INPUTS + CARRY_INPUTS
+        _, values, data = path.run("figures", inputs, code, probes=list(PROBES))
+        settle = path._settled(data, "figures")
         print(f"settle_mv = {settle * 1e3:.5f}")
-        _, differential = residue.conversions(data["time"], data["se"], data["d"],
-                                              data["loadp"] - data["loadn"], session.vdd)
-        print(f"offset_mv = {differential[len(SETTLE) - 1] * 1e3:.4f}")
+        print(f"offset_mv = {values[len(SETTLE) - 1] * 1e3:.4f}")
+        instants, _ = residue.conversions(data["time"], data["se"], data["d"], data["loadp"], session.vdd)
         ends = residue.edges(data["time"], data["a"], session.vdd / 2)
         starts = residue.edges(data["time"], data["a"], session.vdd / 2, falling=False)
-        end = ends[-1]
+        end = ends[ends > instants[len(SETTLE) + len(GAIN_INPUTS) - 1]][0]
         start = starts[starts < end][-1]
         before = start - 0.3e-9
         at = lambda name, t: float(residue.sample(data["time"], data[PROBES[name]], [t])[0])
@@ -213,9 +216,8 @@ def main():
         print(f"vbp_v = {at('vbp', before):.4f}")
 
         # carry-over: the same input after a -0.5 V and a +0.5 V residue
-        _, low, _ = path.run("carry_low", SETTLE + [-0.125, 0.05], code)
-        _, high, _ = path.run("carry_high", SETTLE + [0.125, 0.05], code)
-        print(f"carry_over_mv = {(high[-1] - low[-1]) * 1e3:.4f}")
+        low, high = values[len(inputs) - 3], values[len(inputs) - 1]
+        print(f"carry_over_mv = {(high - low) * 1e3:.4f}")
 
         # a 0.5 ns shorter a: the clock runs 0.5 ns a quarter faster
         short = ResiduePath(session, tclk=residue.CLOCK - 0.5e-9)
