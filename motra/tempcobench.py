@@ -10,16 +10,21 @@ from .ngspice import Session, SimulationError
 from .pampbench import ResiduePath, search
 
 TEMPERATURES = (-20, 27, 85)
+SEARCH_TEMPERATURE = 27
 
 
 def main():
     try:
         session = Session()
-        code, _, _ = search(ResiduePath(session, temp=27))
+        code, searched, _ = search(ResiduePath(session, temp=SEARCH_TEMPERATURE))
         print(f"trim_code = {code}")
         worst = 0.0
         for temp in TEMPERATURES:
-            gain = ResiduePath(session, temp=temp).gain(code, f"tempco_{temp}")[0]
+            # The search takes its gain from a run settled at the code, so 27 C is not run again.
+            if temp == SEARCH_TEMPERATURE:
+                gain = searched
+            else:
+                gain = ResiduePath(session, temp=temp).gain(code, f"tempco_{temp}")[0]
             print(f"gain_{temp:+d}c = {gain:.5f}".replace("+", "p").replace("-", "m"))
             worst = max(worst, abs(gain / measure.GAIN - 1) * 100)
         print(f"gain_dev_pct = {worst:.4f}")
