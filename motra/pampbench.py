@@ -18,6 +18,9 @@ SETTLE = [0.0] * 10
 GAIN_INPUTS = [-0.1, 0.1]
 # the same input after a -0.5 V and after a +0.5 V residue
 CARRY_INPUTS = [-0.125, 0.05, 0.125, 0.05]
+# The last conversion of a run has no input step in its hold and reads about
+# 0.5 mV off the others (step pattern), so every run ends with one more.
+TRAIL = [0.0]
 # A trim code change moves the gain for a conversion or two, so a code that is
 # to be compared with its neighbours gets a zero-input conversion before its pair.
 CHANGE = [0.0]
@@ -130,9 +133,9 @@ class ResiduePath:
 
     def gain(self, code, name=None, probes=()):
         name = name or f"gain_{code}"
-        held, values, data = self.run(name, SETTLE + GAIN_INPUTS, code, probes)
+        held, values, data = self.run(name, SETTLE + GAIN_INPUTS + TRAIL, code, probes)
         settle = self._settled(data, name)
-        chosen = slice(len(SETTLE) - 1, None)
+        chosen = slice(len(SETTLE) - 1, len(SETTLE) + len(GAIN_INPUTS))
         return measure.fit_gain(held[chosen], values[chosen]), settle, data
 
     def gains(self, codes, name, change=True):
@@ -143,8 +146,9 @@ class ResiduePath:
         if len(codes) == 1:
             return [self.gain(codes[0], name)[0]]
         group = (CHANGE if change else []) + GAIN_INPUTS
-        inputs = SETTLE + GAIN_INPUTS + group * (len(codes) - 1)
-        per_conversion = [codes[0]] * (len(SETTLE) + len(GAIN_INPUTS)) + [c for c in codes[1:] for _ in group]
+        inputs = SETTLE + GAIN_INPUTS + group * (len(codes) - 1) + TRAIL
+        per_conversion = ([codes[0]] * (len(SETTLE) + len(GAIN_INPUTS)) + [c for c in codes[1:] for _ in group]
+                          + [codes[-1]] * len(TRAIL))
         held, values, data = self.run(name, inputs, per_conversion)
         self._settled(data, name)
         gains = []
@@ -188,7 +192,7 @@ def main():
         print_search(gains)
 
         # figures at the trim code, side P, then the carry-over steps
-        inputs = SETTLE + GAIN_INPUTS + CARRY_INPUTS
+        inputs = SETTLE + GAIN_INPUTS + CARRY_INPUTS + TRAIL
         _, values, data = path.run("figures", inputs, code, probes=list(PROBES))
         settle = path._settled(data, "figures")
         print(f"settle_mv = {settle * 1e3:.5f}")
@@ -216,7 +220,8 @@ def main():
         print(f"vbp_v = {at('vbp', before):.4f}")
 
         # carry-over: the same input after a -0.5 V and a +0.5 V residue
-        low, high = values[len(inputs) - 3], values[len(inputs) - 1]
+        carry = len(SETTLE) + len(GAIN_INPUTS)
+        low, high = values[carry + 1], values[carry + 3]
         print(f"carry_over_mv = {(high - low) * 1e3:.4f}")
 
         # a 0.5 ns shorter a: the clock runs 0.5 ns a quarter faster
