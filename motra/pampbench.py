@@ -145,17 +145,39 @@ class ResiduePath:
             raise ValueError(f"{name}: no trim codes")
         if len(codes) == 1:
             return [self.gain(codes[0], name)[0]]
-        group = (CHANGE if change else []) + GAIN_INPUTS
-        inputs = SETTLE + GAIN_INPUTS + group * (len(codes) - 1) + TRAIL
-        per_conversion = ([codes[0]] * (len(SETTLE) + len(GAIN_INPUTS)) + [c for c in codes[1:] for _ in group]
-                          + [codes[-1]] * len(TRAIL))
+        inputs, per_conversion, pairs = code_run(codes, change)
         held, values, data = self.run(name, inputs, per_conversion)
         self._settled(data, name)
-        gains = []
-        for index in range(len(codes)):
-            low = len(SETTLE) + index * len(group)
-            gains.append(float((values[low + 1] - values[low]) / (held[low + 1] - held[low])))
-        return gains
+        return pair_gains(held, values, pairs)
+
+
+def code_run(codes, change=True):
+    """Inputs and trim code of each conversion of a run over CODES, and where each code's pair starts."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("code_run: no trim codes")
+    group = (CHANGE if change else []) + GAIN_INPUTS
+    inputs = SETTLE + GAIN_INPUTS + group * (len(codes) - 1) + TRAIL
+    per_conversion = ([codes[0]] * (len(SETTLE) + len(GAIN_INPUTS)) + [c for c in codes[1:] for _ in group]
+                      + [codes[-1]] * len(TRAIL))
+    pairs = [len(SETTLE) + index * len(group) for index in range(len(codes))]
+    return inputs, per_conversion, pairs
+
+
+def pair_gains(held, values, pairs):
+    """Gain of each pair of conversions from its held inputs and residues."""
+    held = measure._vector("held", held)
+    values = measure._vector("values", values)
+    measure._same_length(held=held, values=values)
+    gains = []
+    for low in pairs:
+        if not 0 <= low < held.size - 1:
+            raise ValueError(f"pair at conversion {low} lies outside {held.size} conversions")
+        step = held[low + 1] - held[low]
+        if step <= 0:
+            raise ValueError(f"pair at conversion {low}: the input does not rise")
+        gains.append(float((values[low + 1] - values[low]) / step))
+    return gains
 
 
 def search(path):
