@@ -219,7 +219,8 @@ def main():
         settle = path._settled(data, "figures")
         print(f"settle_mv = {settle * 1e3:.5f}")
         print(f"offset_mv = {values[len(SETTLE) - 1] * 1e3:.4f}")
-        instants, _ = residue.conversions(data["time"], data["se"], data["d"], data["loadp"], session.vdd)
+        instants, _ = residue.conversions(data["time"], data["se"], data["d"], data["loadp"] - data["loadn"],
+                                          session.vdd)
         ends = residue.edges(data["time"], data["a"], session.vdd / 2)
         starts = residue.edges(data["time"], data["a"], session.vdd / 2, falling=False)
         end = ends[ends > instants[len(SETTLE) + len(GAIN_INPUTS) - 1]][0]
