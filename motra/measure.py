@@ -224,42 +224,42 @@ def ideal_samples(t_edges, source, delay):
 # Gain trim
 
 SWEEP_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+# The swept gains wander by about 0.5 % from code to code, so the curve takes a
+# direction, or turns, only once it has moved this far from its last extreme.
+TURN = 0.01
 
 
-def _run_gains(gains_of_codes, codes, sweep):
-    values = gains_of_codes(list(codes), sweep)
-    if values is None or isinstance(values, (str, bytes)):
-        raise ValueError(f"gains for codes {list(codes)}: missing")
-    values = list(values)
-    if len(values) != len(codes):
-        raise ValueError(f"{len(values)} gains for codes {list(codes)}")
-    return {code: _scalar(f"gain at code {code}", value) for code, value in zip(codes, values)}
-
-
-def trim_branch(sweep):
-    """Last code of the swept curve's first monotonic stretch, from its lowest code."""
+def trim_branch(sweep, turn=TURN):
+    """Code of the extreme that ends the swept curve's first stretch, from its lowest code."""
     if not isinstance(sweep, dict) or len(sweep) < 2:
         raise ValueError("sweep: expected gains at two codes or more")
+    turn = _scalar("turn", turn, positive=True)
     order = sorted(sweep)
-    direction = 0
-    for low, high in zip(order, order[1:]):
-        step = np.sign(sweep[high] - sweep[low])
-        if direction and step and step != direction:
-            return low
-        direction = direction or step
-    return order[-1]
+    for code in order:
+        _scalar(f"sweep gain at code {code}", sweep[code], positive=True)
+    direction, extreme = 0, order[0]
+    for code in order[1:]:
+        change = sweep[code] / sweep[extreme] - 1
+        if not direction:
+            if abs(change) > turn:
+                direction, extreme = np.sign(change), code
+        elif direction * change > 0:
+            extreme = code
+        elif -direction * change > turn:
+            return extreme
+    return extreme if direction else order[-1]
 
 
-def trim_search(gains_of_codes, bits=5, target=GAIN, sweep_codes=SWEEP_CODES, passes=6):
-    """Trim code closest to TARGET, its gain, the sweep's gains and the refined gains.
+def trim_search(sweep_of, gain_of, bits=5, target=GAIN, sweep_codes=SWEEP_CODES, passes=6):
+    """Trim code closest to TARGET, its gain, the sweep's gains and the settled gains.
 
-    GAINS_OF_CODES(codes, sweep) measures a list of codes in one run and returns their
-    gains in order. Only the first code of a run is measured straight after the settle, so
-    the sweep only predicts where to look. The code returned has its gain from the start of
-    a run and lies closer to TARGET than both its neighbours.
+    SWEEP_OF(codes) measures a list of codes in one run and returns their gains in order;
+    only the first comes straight after the settle, so the sweep only predicts where to look.
+    GAIN_OF(code) measures one code in a run of its own. The code returned is closer to
+    TARGET than both its neighbours, every one of them measured on its own.
     """
-    if not callable(gains_of_codes):
-        raise ValueError("gains_of_codes: expected a function of a list of trim codes")
+    if not callable(sweep_of) or not callable(gain_of):
+        raise ValueError("sweep_of, gain_of: expected functions of the trim code")
     bits = _count("bits", bits)
     target = _scalar("target", target, positive=True)
     passes = _count("passes", passes)
@@ -269,26 +269,29 @@ def trim_search(gains_of_codes, bits=5, target=GAIN, sweep_codes=SWEEP_CODES, pa
         raise ValueError(f"sweep_codes: need two distinct codes, got {list(sweep_codes)}")
     sweep_codes = [int(c) for c in sweep_codes]
 
+    values = sweep_of(list(sweep_codes))
+    if values is None or isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
+        raise ValueError(f"sweep: expected a list of gains, got {values!r}")
+    if len(values) != len(sweep_codes):
+        raise ValueError(f"sweep: {len(values)} gains for {len(sweep_codes)} codes")
+    sweep = {c: _scalar(f"sweep gain at code {c}", v) for c, v in zip(sweep_codes, values)}
+
     # Past the first turn of the curve a set bit lowers the gain through the n follower's
     # headroom rather than trimming it, so the search keeps to the stretch before the turn.
-    sweep = _run_gains(gains_of_codes, sweep_codes, True)
     end = trim_branch(sweep)
     order = [c for c in sorted(sweep) if c <= end]
     curve = np.interp(np.arange(order[0], end + 1), order, [sweep[c] for c in order])
     center = order[0] + int(np.argmin(np.abs(curve - target)))
 
-    # Each pass settles at the centre and walks to a neighbour that comes closer.
-    refined = {sweep_codes[0]: sweep[sweep_codes[0]]}
-    settled = {sweep_codes[0]}
+    settled = {sweep_codes[0]: sweep[sweep_codes[0]]}
     for _ in range(passes):
-        neighbours = [c for c in (center - 1, center + 1) if 0 <= c <= top]
-        codes = ([] if center in settled else [center]) + [c for c in neighbours if c not in refined]
-        if codes:
-            refined.update(_run_gains(gains_of_codes, codes, False))
-            settled.add(codes[0])
-        best = min([center] + neighbours, key=lambda c: (abs(refined[c] - target), c != center))
+        near = [c for c in (center - 1, center, center + 1) if 0 <= c <= top]
+        for code in near:
+            if code not in settled:
+                settled[code] = _scalar(f"gain at code {code}", gain_of(code))
+        best = min(near, key=lambda c: (abs(settled[c] - target), c != center))
         if best == center:
-            return center, refined[center], sweep, refined
+            return center, settled[center], sweep, settled
         center = best
     raise ValueError(f"trim search: no code settled as closest to {target} within {passes} passes")
 

@@ -21,9 +21,6 @@ CARRY_INPUTS = [-0.125, 0.05, 0.125, 0.05]
 # The last conversion of a run has no input step in its hold and reads about
 # 0.5 mV off the others (step pattern), so every run ends with one more.
 TRAIL = [0.0]
-# A trim code change moves the gain for a conversion or two, so a code that is
-# to be compared with its neighbours gets a zero-input conversion before its pair.
-CHANGE = [0.0]
 # Gate, channel and Cdeg nodes of side P, which drives OUTN
 PROBES = {
     "gate_n": "xpamp.gnp", "gate_p": "xpamp.gpp", "top_n": "xnp", "top_p": "xpp",
@@ -138,29 +135,22 @@ class ResiduePath:
         chosen = slice(len(SETTLE) - 1, len(SETTLE) + len(GAIN_INPUTS))
         return measure.fit_gain(held[chosen], values[chosen]), settle, data
 
-    def gains(self, codes, name, change=True):
+    def gains(self, codes, name):
         """Gains at CODES from one run, the first straight after the settle."""
-        codes = list(codes)
-        if not codes:
-            raise ValueError(f"{name}: no trim codes")
-        if len(codes) == 1:
-            return [self.gain(codes[0], name)[0]]
-        inputs, per_conversion, pairs = code_run(codes, change)
+        inputs, per_conversion, pairs = code_run(codes)
         held, values, data = self.run(name, inputs, per_conversion)
         self._settled(data, name)
         return pair_gains(held, values, pairs)
 
 
-def code_run(codes, change=True):
+def code_run(codes):
     """Inputs and trim code of each conversion of a run over CODES, and where each code's pair starts."""
     codes = list(codes)
     if not codes:
         raise ValueError("code_run: no trim codes")
-    group = (CHANGE if change else []) + GAIN_INPUTS
-    inputs = SETTLE + GAIN_INPUTS + group * (len(codes) - 1) + TRAIL
-    per_conversion = ([codes[0]] * (len(SETTLE) + len(GAIN_INPUTS)) + [c for c in codes[1:] for _ in group]
-                      + [codes[-1]] * len(TRAIL))
-    pairs = [len(SETTLE) + index * len(group) for index in range(len(codes))]
+    inputs = SETTLE + GAIN_INPUTS * len(codes) + TRAIL
+    per_conversion = [codes[0]] * len(SETTLE) + [c for c in codes for _ in GAIN_INPUTS] + [codes[-1]] * len(TRAIL)
+    pairs = [len(SETTLE) + index * len(GAIN_INPUTS) for index in range(len(codes))]
     return inputs, per_conversion, pairs
 
 
@@ -184,23 +174,18 @@ def search(path):
     """Trim code closest to a gain of 4.00 at the path's corner, its gain, and the gains measured.
 
     The sweep's gains follow code changes and only steer the search
-    (measure.trim_search); the gain returned comes from a run that settled at
-    the code found.
+    (measure.trim_search); every gain compared comes from a run of its own.
     """
-    runs = []
-
-    def gains_of(codes, sweep):
-        runs.append(codes)
-        return path.gains(codes, f"trim_{len(runs)}_{path.temp}", change=not sweep)
-
-    code, gain, sweep, refined = measure.trim_search(gains_of)
-    return code, gain, {"sweep": sweep, "refined": refined}
+    sweep_of = lambda codes: path.gains(codes, f"sweep_{path.temp}")
+    gain_of = lambda code: path.gain(code, f"gain_{code}_{path.temp}")[0]
+    code, gain, sweep, settled = measure.trim_search(sweep_of, gain_of)
+    return code, gain, {"sweep": sweep, "settled": settled}
 
 
 def print_search(found):
     for c, gain in sorted(found["sweep"].items()):
         print(f"gain_sweep_code_{c} = {gain:.5f}")
-    for c, gain in sorted(found["refined"].items()):
+    for c, gain in sorted(found["settled"].items()):
         print(f"gain_code_{c} = {gain:.5f}")
 
 

@@ -293,21 +293,25 @@ def test_ideal_samples_rejects_bad_source():
 
 # Gain trim
 
-class Runs:
-    """Gains from a table, one call a run; a code after the first of a run reads SHIFT high."""
+class Bench:
+    """Gains from a table: a sweep reads SHIFT high after its first code, a code of its own reads true."""
 
     def __init__(self, gains, shift=0.0):
         self.gains = list(gains)
         self.shift = shift
-        self.runs = []
+        self.sweeps = []
+        self.calls = []
 
-    def __call__(self, codes, sweep):
-        self.runs.append((list(codes), sweep))
+    def sweep(self, codes):
+        self.sweeps.append(list(codes))
         return [self.gains[c] + (self.shift if index else 0.0) for index, c in enumerate(codes)]
 
-    @property
-    def first(self):
-        return {codes[0] for codes, _ in self.runs}
+    def gain(self, code):
+        self.calls.append(code)
+        return self.gains[code]
+
+    def search(self, **options):
+        return m.trim_search(self.sweep, self.gain, **options)
 
 
 def linear(start, step):
@@ -322,13 +326,13 @@ def linear(start, step):
     (linear(3.53, 0.032), 15),
 ])
 def test_trim_search_finds_closest(gains, code):
-    runs = Runs(gains)
-    found, gain, sweep, refined = m.trim_search(runs)
+    bench = Bench(gains)
+    found, gain, sweep, settled = bench.search()
     assert (found, gain) == (code, gains[code])
     assert sweep == {c: gains[c] for c in m.SWEEP_CODES}
-    assert found in runs.first
-    assert [kind for _, kind in runs.runs] == [True] + [False] * (len(runs.runs) - 1)
-    assert len(runs.runs) <= 2
+    assert bench.sweeps == [list(m.SWEEP_CODES)]
+    assert {c for c in (code - 1, code + 1) if 0 <= c <= 31} <= set(settled)
+    assert len(bench.calls) == len(set(bench.calls)) <= 3
 
 
 @pytest.mark.parametrize("gains, code", [
@@ -337,27 +341,25 @@ def test_trim_search_finds_closest(gains, code):
     (linear(4.05, 0.01), 0),
 ])
 def test_trim_search_falling_curve(gains, code):
-    found, gain, _, _ = m.trim_search(Runs(gains[::-1]))
+    found, gain, _, _ = Bench(gains[::-1]).search()
     assert (found, gain) == (31 - code, gains[code])
 
 
 def test_trim_search_lower_neighbour():
     gains = linear(3.53, 0.03)
     gains[15] = 3.995
-    runs = Runs(gains)
-    found, gain, _, refined = m.trim_search(runs)
+    found, gain, _, settled = Bench(gains).search()
     assert (found, gain) == (15, 3.995)
-    assert found in runs.first
-    assert {14, 16} <= set(refined)
+    assert {14, 16} <= set(settled)
 
 
-def test_trim_search_gain_from_start_of_run():
+def test_trim_search_compares_only_codes_of_their_own():
     gains = linear(3.52, 0.03)
-    runs = Runs(gains, shift=0.02)
-    found, gain, sweep, refined = m.trim_search(runs)
+    bench = Bench(gains, shift=0.04)
+    found, gain, sweep, settled = bench.search()
     assert (found, gain) == (16, gains[16])
-    assert sweep[24] == pytest.approx(gains[24] + 0.02)
-    assert refined[17] == pytest.approx(gains[17] + 0.02)
+    assert sweep[24] == pytest.approx(gains[24] + 0.04)
+    assert all(settled[c] == gains[c] for c in settled)
 
 
 def test_trim_search_matches_exhaustive_on_monotonic_tables():
@@ -366,39 +368,25 @@ def test_trim_search_matches_exhaustive_on_monotonic_tables():
         steps = np.sort(rng.uniform(0.005, 0.05, 31))[::-1]
         gains = rng.uniform(3.3, 4.2) + np.r_[0, np.cumsum(steps)]
         for table in (gains, gains[::-1]):
-            runs = Runs(table)
-            found, gain, _, _ = m.trim_search(runs)
+            bench = Bench(table, shift=rng.uniform(-0.04, 0.04))
+            found, gain, _, _ = bench.search()
             assert (found, gain) == (int(np.argmin(np.abs(table - 4.0))), table[found])
-            assert len(runs.runs) <= 3
-
-
-def test_trim_search_misses_by_no_more_than_the_change_error():
-    rng = np.random.default_rng(11)
-    for _ in range(200):
-        steps = rng.uniform(0.005, 0.05, 31)
-        table = rng.uniform(3.3, 4.2) + np.r_[0, np.cumsum(steps)]
-        shift = rng.uniform(-0.01, 0.01)
-        found, gain, _, _ = m.trim_search(Runs(table, shift=shift))
-        assert gain == table[found]
-        assert abs(gain - 4.0) <= np.min(np.abs(table - 4.0)) + 2 * abs(shift)
+            assert len(bench.calls) <= 6
 
 
 def test_trim_search_keeps_to_the_first_stretch():
     # rises to code 8, then falls through 4.00 near code 20
-    gains = [4.03 + 0.009 * k for k in range(9)] + [4.102 - 0.021 * k for k in range(1, 24)]
-    runs = Runs(gains)
-    found, gain, _, _ = m.trim_search(runs)
+    gains = [4.03 + 0.01 * k for k in range(9)] + [4.11 - 0.021 * k for k in range(1, 24)]
+    found, gain, _, _ = Bench(gains).search()
     assert (found, gain) == (0, 4.03)
-    assert m.trim_branch({c: gains[c] for c in m.SWEEP_CODES}) == 8
 
 
 def test_trim_search_climbs_to_a_peak_below_target():
     gains = [3.08 - 0.0015 * (k - 26) ** 2 for k in range(32)]
-    runs = Runs(gains)
-    found, gain, _, _ = m.trim_search(runs)
+    found, gain, _, _ = Bench(gains).search()
     assert (found, gain) == (26, gains[26])
     with pytest.raises(ValueError, match="passes"):
-        m.trim_search(Runs(gains), passes=1)
+        Bench(gains).search(passes=1)
 
 
 def test_trim_branch_in_both_orders():
@@ -407,39 +395,45 @@ def test_trim_branch_in_both_orders():
     assert m.trim_branch({31 - c: g for c, g in rising.items()}) == 15
     assert m.trim_branch({0: 4.2, 8: 4.0, 16: 4.0, 24: 3.8}) == 24
     assert m.trim_branch({0: 4.2, 8: 3.9, 16: 4.1}) == 8
+
+
+def test_trim_branch_ignores_a_dip_within_the_turn():
+    # the sweep at ss_cold, which dips by 0.07 % from code 12 to 16
+    sweep = {0: 2.415, 4: 2.580, 8: 2.682, 12: 2.914, 16: 2.912, 20: 3.047, 24: 3.085, 28: 3.154, 31: 3.177}
+    assert m.trim_branch(sweep) == 31
+    assert m.trim_branch(sweep, turn=0.0005) == 12
+    assert m.trim_branch({0: 4.00, 8: 4.03, 16: 3.99}) == 16
+    # the sweep at tt, which peaks at code 8 and falls through 4.00 near code 20
+    sweep = {0: 4.029, 4: 4.076, 8: 4.101, 12: 4.089, 16: 4.079, 20: 4.011, 24: 3.928, 28: 3.812, 31: 3.648}
+    assert m.trim_branch(sweep) == 8
     with pytest.raises(ValueError):
         m.trim_branch({0: 4.0})
+    with pytest.raises(ValueError):
+        m.trim_branch({0: 4.0, 8: -1.0})
 
 
 def test_trim_search_rejects_bad_gains():
+    good = lambda codes: [4.0] * len(codes)
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: [float("nan")] * len(codes))
+        m.trim_search(good, lambda code: float("nan"))
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: None)
+        m.trim_search(good, lambda code: None)
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: [4.0] * (len(codes) - 1))
+        m.trim_search(lambda codes: [4.0] * (len(codes) - 1), lambda code: 4.0)
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: [None] + [4.0] * (len(codes) - 1))
+        m.trim_search(lambda codes: [None] + [4.0] * (len(codes) - 1), lambda code: 4.0)
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: "4.0")
+        m.trim_search(lambda codes: None, lambda code: 4.0)
     with pytest.raises(ValueError):
-        m.trim_search([4.0] * 32)
+        m.trim_search(lambda codes: "4.0", lambda code: 4.0)
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: [4.0] * len(codes), bits=0)
+        m.trim_search([4.0] * 32, lambda code: 4.0)
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: [4.0] * len(codes), sweep_codes=[0, 0])
+        m.trim_search(good, lambda code: 4.0, bits=0)
     with pytest.raises(ValueError):
-        m.trim_search(lambda codes, sweep: [4.0] * len(codes), sweep_codes=[0, 32])
-
-
-def test_trim_search_missing_code_in_a_later_run():
-    gains = linear(3.52, 0.03)
-
-    def partial(codes, sweep):
-        return [gains[c] for c in (codes if sweep else codes[1:])]
-
-    with pytest.raises(ValueError, match="gains for codes"):
-        m.trim_search(partial)
+        m.trim_search(good, lambda code: 4.0, sweep_codes=[0, 0])
+    with pytest.raises(ValueError):
+        m.trim_search(good, lambda code: 4.0, sweep_codes=[0, 32])
 
 
 def test_trim_figures_large_step_first_short_top():

@@ -10,10 +10,9 @@ def residues(inputs, per_conversion, offset=0.002):
     return [GAINS[code] * vin + offset for vin, code in zip(inputs, per_conversion)]
 
 
-@pytest.mark.parametrize("change", [True, False])
 @pytest.mark.parametrize("codes", [[0, 8, 31], [31, 8, 0]])
-def test_code_run_pairs_give_each_code_its_gain(codes, change):
-    inputs, per_conversion, pairs = pb.code_run(codes, change)
+def test_code_run_pairs_give_each_code_its_gain(codes):
+    inputs, per_conversion, pairs = pb.code_run(codes)
     assert len(inputs) == len(per_conversion)
     assert inputs[:len(pb.SETTLE)] == pb.SETTLE
     assert inputs[-len(pb.TRAIL):] == pb.TRAIL
@@ -26,9 +25,8 @@ def test_code_run_pairs_give_each_code_its_gain(codes, change):
 
 def test_code_run_first_pair_follows_the_settle():
     inputs, per_conversion, pairs = pb.code_run([5, 6])
-    assert pairs[0] == len(pb.SETTLE)
+    assert pairs == [len(pb.SETTLE), len(pb.SETTLE) + 2]
     assert set(per_conversion[:pairs[0] + 2]) == {5}
-    assert inputs[pairs[1] - len(pb.CHANGE):pairs[1]] == pb.CHANGE
 
 
 def test_pair_gains_catches_a_swapped_pair_and_a_short_record():
