@@ -24,6 +24,9 @@ CARRY_INPUTS = [0.0, -0.125, 0.05, 0.0, 0.125, 0.05]
 # The last conversion of a run has no input step in its hold and reads about
 # 0.5 mV off the others (step pattern), so every run ends with one more.
 TRAIL = [0.0]
+# A first run out of step with the clock is simulated twice (see run), so a
+# path's first long run is preceded by this short one, which takes the retime.
+ALIGN_INPUTS = [0.0, 0.1]
 # Gate, channel and Cdeg nodes of side P, which drives OUTN
 PROBES = {
     "gate_n": "xpamp.gnp", "gate_p": "xpamp.gpp", "top_n": "xnp", "top_p": "xpp",
@@ -42,6 +45,7 @@ class ResiduePath:
         self.first_sample = 12.5e-9
         self.levels = None
         self.runs = 0
+        self.in_step = False
 
     def bias_levels(self):
         """VBN and VBP from an operating point, for the top plates' start."""
@@ -78,6 +82,8 @@ class ResiduePath:
 
     def run(self, name, inputs, code, probes=()):
         """Residues for INPUTS at trim CODE (one, or one a conversion), with the held inputs."""
+        if not self.in_step and len(inputs) > len(ALIGN_INPUTS):
+            self.run(f"align_{self.fcode}_{self.temp}", ALIGN_INPUTS, 0)
         for attempt in range(2):
             vbn, vbp = self.bias_levels()
             circuit, points = self._circuit(inputs, code)
@@ -110,6 +116,7 @@ class ResiduePath:
             if held is None or not np.allclose(held, inputs, rtol=0, atol=1e-9):
                 self.first_sample = float(instants[0])
                 continue
+            self.in_step = True
             return held, values[:len(inputs)], data
         raise SimulationError(f"{name}: the first sample or the input steps still fall out of step with the clock")
 

@@ -25,7 +25,7 @@ def main():
 
         held0, res0, data0 = zero.run("testmode_d0", SETTLE + CHORD_INPUTS + LOWER_INPUTS, code)
         one = ResiduePath(session, fcode=4)
-        one.levels, one.first_sample = zero.levels, zero.first_sample
+        one.levels, one.first_sample, one.in_step = zero.levels, zero.first_sample, True
         held1, res1, data1 = one.run("testmode_d1", SETTLE + CHORD_INPUTS, code)
         for name, path, data in (("d0", zero, data0), ("d1", one, data1)):
             settle = path.settle(data, len(SETTLE))
