@@ -385,9 +385,10 @@ Residue path
 The pamp bench runs the residue path at the mid-scale forced code, searches
 the trim code closest to a gain of 4.00 and reads the amplifier's nodes at
 that code. Its trimmed gain is judged here against gain_trimmed's 3.94 to
-4.06, the same bounds as the amplifier's own row. The search assumes that the
-gain rises with the code, so where the gain falls it runs to the top codes
-and never tries those below 16.
+4.06, the same bounds as the amplifier's own row. The binary search of these
+runs assumed that the gain rises with the code, so where the gain falls it
+ran to the top codes and never tried those below 16 (the search has since
+changed, see the design notes, section Trim search in fewer runs).
 
 .. list-table::
    :header-rows: 1

@@ -567,3 +567,103 @@ is not taken into the tree.
 
 The whole stage takes about 8 s of CPU a conversion and the residue path
 about 6 s at tt, against the 3 s and 1.5 s planned. This stays open.
+
+Trim search in fewer runs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim search used to be a binary search with a residue-path run for every
+code it tried (ten zero-input conversions, then -0.1 and +0.1 V), so it took
+six or seven runs and 72 to 84 conversions. The stage, thd, tempco, testmode
+and pamp benches each repeat it at every corner. It now measures several
+codes in one run, so we first measured how long a code change in mid-run
+takes to settle. One run at tt settled at code 0 and then took three pairs
+of -0.1 and +0.1 V at each of codes 16, 0, 8, 1 and 4 in turn (trim bench's
+configuration, schematic, a stand-alone run). The last column comes from the
+binary search's own run at each code (pamp bench, schematic, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code change
+     - First pair
+     - Second pair
+     - Third pair
+     - Run settled at the code
+   * - 0 to 16
+     - 4.0879
+     - 4.0803
+     - 4.0714
+     - 4.0664
+   * - 16 to 0
+     - 4.0613
+     - 4.0352
+     - 4.0314
+     - 4.0316
+   * - 0 to 8
+     - 4.0977
+     - 4.1030
+     - 4.1015
+     - 4.1004
+   * - 8 to 1
+     - 4.0504
+     - 4.0401
+     - 4.0390
+     - 4.0400
+   * - 1 to 4
+     - 4.0779
+     - 4.0814
+     - 4.0829
+     - 4.0821
+
+The first pair after a change misses the settled gain by up to 0.7 %, and a
+change of 16 codes still reads 0.1 % high four conversions later. At tt a
+change of one code with one conversion before the pair stays within 0.02 %
+(trim bench, codes 1, 2, 4, 8 and 16 against their own runs), but the trim
+bench's code 0, which follows its settle at code 31, reads 0.5 % high. At
+ss_cold it is worse. In a first version of the search, which compared
+neighbours measured after a code change (stand-alone pamp bench run), code
+13 measured after code 11 with one conversion between read 2.811 against
+2.837 in a run of its own (0.9 %, as much as a trim step), and the sweep's
+code 12 read 3.8 % high.
+
+So the search (measure.trim_search) uses one sweep run only to steer, and
+compares only gains measured in runs of their own. The sweep run settles at
+code 0 and takes one pair at each of codes 0, 4, 8, ..., 28 and 31. The
+search starts at the code nearest 4.00 on the swept curve, measures it and
+its two neighbours in runs of their own, moves to a neighbour that comes
+closer and stops when the centre wins. The sweep's first pair comes straight
+after its settle, so code 0 needs no run of its own.
+
+Past the first turn of the swept curve a set bit lowers the gain through the
+n follower's headroom (see Trim range lost to the n follower's headroom), so
+the search keeps to the codes from 0 up to that turn. Because the swept
+gains wander by about 0.5 % from code to code, the curve takes a direction,
+or turns, only where it moves 1 % from its last extreme. The ss_cold sweep
+dips by 0.07 % from code 12 to code 16, which a plain sign test took for the
+turn. At tt the curve rises to code 8 and then falls through 4.00 near code
+20 (3.994 in the trim bench), and the search returns code 0 as the binary
+search did. The trim bench still picks the closest of all 32 codes, code 20
+at tt. The binary search assumed a rising gain, while the new one follows
+the first stretch in either direction. Where the gain falls from code 0 it
+therefore no longer runs to the top codes, though no corner with such a
+curve has been run with it yet.
+
+The last conversion of a run has no input step during its hold, and it reads
+about 0.5 mV off what the same conversion gives with one more conversion
+behind it, which is the step-pattern error above. That biased the old gain
+pair by 0.06 %, so every gain run now ends with one more zero-input
+conversion. Code 0 at tt reads 4.0293 this way, against 4.0316 before.
+The pamp bench now takes its figures and both carry-over steps from one run
+at the trim code, with a zero-input conversion before each step. Without
+those, the residue two back differed between the steps, and at ss_cold,
+where a residue carries about 1.4 % of itself into the next conversion, that
+moved the carry-over by about 1 mV (11.8 mV against about 10.7 mV from the
+one-back share alone). At tt the carry-over lies within the 0.1 mV or so by
+which the step pattern moves a residue between runs, so the figure only
+means something where it is large.
+
+At ss_cold the search returns code 31 (3.167) as the binary search did
+(stand-alone pamp bench, schematic). The first sample comes 8 ns late there
+(see Input held one conversion early at ss_cold), so the path's first run is
+simulated twice, and with the sweep first that cost 29 conversions. Each
+path now starts with a two-conversion run that takes the retime.

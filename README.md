@@ -84,19 +84,26 @@ pending list. The SKY130 kit is read from $PDK_ROOT.
 
 ## CPU time
 
-Measured at tt in the same run, with the benches sharing 8 cores, so each
-figure is longer than on an idle machine.
+The trim search takes a two-conversion run that puts the inputs in step with
+the clock, one sweep run of 29 residue-path conversions, then a run of 13 for
+each code it compares (design notes, section Trim search in fewer runs). At
+tt that is 3 runs and 44 conversions, against 6 runs and 72 conversions for
+the binary search it replaced, which took 7 runs (84 conversions) at some
+corners. Times marked "whole run" come from run (a)
+above, before the search changed, with the benches sharing 8 cores. The
+stand-alone runs are `signoff sim` at tt on the schematic, on a machine
+shared with other work, so their times vary by up to 40 % from run to run.
 
 | Bench | CPU time at tt | What it runs |
 |---|---|---|
-| stage | about 24 min | trim search (7 residue-path runs of 12 conversions), then 110 conversions of the whole stage |
-| trim | 12 min | one residue-path run of 106 conversions, 3 a code |
-| thd | 17 min | trim search, then 74 conversions |
-| tempco | 14 min | trim search at 27 C, then the gain at -20 and 85 C |
-| testmode | 13 min | trim search, then 27 forced-code conversions |
+| stage | about 24 min, whole run | trim search, then 110 conversions of the whole stage |
+| trim | 10 min, stand-alone (12 min, whole run) | one residue-path run of 106 conversions, 3 a code |
+| thd | 17 min, whole run | trim search, then 74 conversions |
+| tempco | 10 min, stand-alone (14 min, whole run) | trim search at 27 C, whose gain at the code it keeps, then the gain at -20 and 85 C: 68 conversions |
+| testmode | 13 min, whole run | trim search, then 42 forced-code conversions in two runs |
 | thresholds | about 2.5 min a sample at ss_cold, 40 samples | 67 ramp conversions and a 19-conversion sub-DAC deck |
 | noise | about 2 min | one residue-path run and two .noise runs |
-| pamp | about 10 min | trim search and the amplifier figures |
+| pamp | 9.6 min, stand-alone (17.7 min with the binary search, run just before on the same machine) | trim search, then one run for the figures and both carry-over steps and one with a shorter a: 78 conversions in 6 runs, against 120 in 10 |
 
 A residue-path conversion costs about 6 s and a whole-stage conversion about
 8 s, against the 1.5 s and 3 s planned. Most steps sit at the 50 ps cap that
