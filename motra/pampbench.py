@@ -16,11 +16,8 @@ TMAX = "50p"
 # OUT's common mode settles from the benches' start within about eight conversions.
 SETTLE = [0.0] * 10
 GAIN_INPUTS = [-0.1, 0.1]
-# The same input after a -0.5 V and after a +0.5 V residue. Each step follows a
-# zero-input conversion, so that the residue two back is near zero for both, as
-# in a run of their own: at ss_cold a residue carries over about 1.4 % into the
-# next conversion and a tenth of that into the one after.
-CARRY_INPUTS = [0.0, -0.125, 0.05, 0.0, 0.125, 0.05]
+# the same input after a -0.5 V and after a +0.5 V residue
+CARRY_INPUTS = [-0.125, 0.05, 0.125, 0.05]
 # The last conversion of a run has no input step in its hold and reads about
 # 0.5 mV off the others (step pattern), so every run ends with one more.
 TRAIL = [0.0]
@@ -239,7 +236,7 @@ def main():
 
         # carry-over: the same input after a -0.5 V and a +0.5 V residue
         carry = len(SETTLE) + len(GAIN_INPUTS)
-        low, high = values[carry + 2], values[carry + 5]
+        low, high = values[carry + 1], values[carry + 3]
         print(f"carry_over_mv = {(high - low) * 1e3:.4f}")
 
         # a 0.5 ns shorter a: the clock runs 0.5 ns a quarter faster
