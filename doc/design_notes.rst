@@ -654,16 +654,18 @@ behind it, which is the step-pattern error above. That biased the old gain
 pair by 0.06 %, so every gain run now ends with one more zero-input
 conversion. Code 0 at tt reads 4.0293 this way, against 4.0316 before.
 The pamp bench now takes its figures and both carry-over steps from one run
-at the trim code, with a zero-input conversion before each step. Without
-those, the residue two back differed between the steps, and at ss_cold,
-where a residue carries about 1.4 % of itself into the next conversion, that
-moved the carry-over by about 1 mV (11.8 mV against about 10.7 mV from the
-one-back share alone). At tt the carry-over lies within the 0.1 mV or so by
-which the step pattern moves a residue between runs, so the figure only
-means something where it is large.
+at the trim code. At ss_cold the carry-over read 11.78 mV from the binary
+search's version, with a run for each step, and 11.80 mV from the merged
+run (11.70 mV with a zero-input conversion before each step). At tt it reads
+0.05 and 0.12 mV, both within the 0.1 mV or so by which the step pattern
+moves a residue between runs, so the figure only means something where the
+carry-over is large.
 
-At ss_cold the search returns code 31 (3.167) as the binary search did
-(stand-alone pamp bench, schematic). The first sample comes 8 ns late there
+At ss_cold the search returns code 31 (3.1671, against 3.1670 from the
+binary search, in stand-alone pamp bench runs on the schematic). The other
+figures agree within a unit of their last printed digit, except the
+carry-over above and the gain change for a shorter a (-9.52 against
+-9.50 %). The first sample comes 8 ns late there
 (see Input held one conversion early at ss_cold), so the path's first run is
 simulated twice, and with the sweep first that cost 29 conversions. Each
 path now starts with a two-conversion run that takes the retime.
