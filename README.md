@@ -96,11 +96,11 @@ shared with other work, so their times vary by up to 40 % from run to run.
 
 | Bench | CPU time at tt | What it runs |
 |---|---|---|
-| stage | about 24 min, whole run | trim search, then 110 conversions of the whole stage |
+| stage | 25 min, stand-alone (about 24 min, whole run) | trim search, then 110 conversions of the whole stage |
 | trim | 10 min, stand-alone (12 min, whole run) | one residue-path run of 106 conversions, 3 a code |
 | thd | 17 min, whole run | trim search, then 74 conversions |
 | tempco | 10 min, stand-alone (14 min, whole run) | trim search at 27 C, whose gain at the code it keeps, then the gain at -20 and 85 C: 74 conversions (68 in the stand-alone run, which had no alignment runs yet) |
-| testmode | 13 min, whole run | trim search, then 42 forced-code conversions in two runs |
+| testmode | 11.9 min, stand-alone (13 min, whole run) | trim search, then 42 forced-code conversions in two runs |
 | thresholds | about 2.5 min a sample at ss_cold, 40 samples | 67 ramp conversions and a 19-conversion sub-DAC deck |
 | noise | about 2 min | one residue-path run and two .noise runs |
 | pamp | 9.3 min, stand-alone (12.9 and 17.7 min in two stand-alone runs with the binary search) | trim search, then one run for the figures and both carry-over steps and one with a shorter a: 76 conversions in 6 runs, against 120 in 10 |
