@@ -16,6 +16,14 @@ TMAX = "50p"
 # OUT's common mode settles from the benches' start within about eight conversions.
 SETTLE = [0.0] * 10
 GAIN_INPUTS = [-0.1, 0.1]
+# the same input after a -0.5 V and after a +0.5 V residue
+CARRY_INPUTS = [-0.125, 0.05, 0.125, 0.05]
+# The last conversion of a run has no input step in its hold and reads about
+# 0.5 mV off the others (step pattern), so every run ends with one more.
+TRAIL = [0.0]
+# A first run out of step with the clock is simulated twice (see run), so a
+# path's first long run is preceded by this short one, which takes the retime.
+ALIGN_INPUTS = [0.0, 0.1]
 # Gate, channel and Cdeg nodes of side P, which drives OUTN
 PROBES = {
     "gate_n": "xpamp.gnp", "gate_p": "xpamp.gpp", "top_n": "xnp", "top_p": "xpp",
@@ -34,6 +42,7 @@ class ResiduePath:
         self.first_sample = 12.5e-9
         self.levels = None
         self.runs = 0
+        self.in_step = False
 
     def bias_levels(self):
         """VBN and VBP from an operating point, for the top plates' start."""
@@ -70,6 +79,8 @@ class ResiduePath:
 
     def run(self, name, inputs, code, probes=()):
         """Residues for INPUTS at trim CODE (one, or one a conversion), with the held inputs."""
+        if not self.in_step and len(inputs) > len(ALIGN_INPUTS):
+            self.run(f"align_{self.fcode}_{self.temp}", ALIGN_INPUTS, 0)
         for attempt in range(2):
             vbn, vbp = self.bias_levels()
             circuit, points = self._circuit(inputs, code)
@@ -102,6 +113,7 @@ class ResiduePath:
             if held is None or not np.allclose(held, inputs, rtol=0, atol=1e-9):
                 self.first_sample = float(instants[0])
                 continue
+            self.in_step = True
             return held, values[:len(inputs)], data
         raise SimulationError(f"{name}: the first sample or the input steps still fall out of step with the clock")
 
@@ -117,26 +129,71 @@ class ResiduePath:
             worst = max(worst, residue.settle_error(values[:count]))
         return worst
 
-    def gain(self, code, name=None, probes=()):
-        inputs = SETTLE + GAIN_INPUTS
-        held, values, data = self.run(name or f"gain_{code}", inputs, code, probes)
+    def _settled(self, data, name):
         settle = self.settle(data, len(SETTLE))
         if settle > residue.SETTLE_LIMIT:
-            raise SimulationError(f"code {code}: zero-input conversions still differ by {settle * 1e3:.2f} mV")
-        chosen = slice(len(SETTLE) - 1, None)
+            raise SimulationError(f"{name}: zero-input conversions still differ by {settle * 1e3:.2f} mV")
+        return settle
+
+    def gain(self, code, name=None, probes=()):
+        name = name or f"gain_{code}"
+        held, values, data = self.run(name, SETTLE + GAIN_INPUTS + TRAIL, code, probes)
+        settle = self._settled(data, name)
+        chosen = slice(len(SETTLE) - 1, len(SETTLE) + len(GAIN_INPUTS))
         return measure.fit_gain(held[chosen], values[chosen]), settle, data
+
+    def gains(self, codes, name):
+        """Gains at CODES from one run, the first straight after the settle."""
+        inputs, per_conversion, pairs = code_run(codes)
+        held, values, data = self.run(name, inputs, per_conversion)
+        self._settled(data, name)
+        return pair_gains(held, values, pairs)
+
+
+def code_run(codes):
+    """Inputs and trim code of each conversion of a run over CODES, and where each code's pair starts."""
+    codes = list(codes)
+    if not codes:
+        raise ValueError("code_run: no trim codes")
+    inputs = SETTLE + GAIN_INPUTS * len(codes) + TRAIL
+    per_conversion = [codes[0]] * len(SETTLE) + [c for c in codes for _ in GAIN_INPUTS] + [codes[-1]] * len(TRAIL)
+    pairs = [len(SETTLE) + index * len(GAIN_INPUTS) for index in range(len(codes))]
+    return inputs, per_conversion, pairs
+
+
+def pair_gains(held, values, pairs):
+    """Gain of each pair of conversions from its held inputs and residues."""
+    held = measure._vector("held", held)
+    values = measure._vector("values", values)
+    measure._same_length(held=held, values=values)
+    gains = []
+    for low in pairs:
+        if not 0 <= low < held.size - 1:
+            raise ValueError(f"pair at conversion {low} lies outside {held.size} conversions")
+        step = held[low + 1] - held[low]
+        if step <= 0:
+            raise ValueError(f"pair at conversion {low}: the input does not rise")
+        gains.append(float((values[low + 1] - values[low]) / step))
+    return gains
 
 
 def search(path):
-    """Trim code closest to a gain of 4.00 at the path's corner, its gain, and every gain run."""
-    gains = {}
+    """Trim code closest to a gain of 4.00 at the path's corner, its gain, and the gains measured.
 
-    def gain_of(code):
-        gains[code] = path.gain(code, f"gain_{code}_{path.temp}")[0]
-        return gains[code]
+    The sweep's gains follow code changes and only steer the search
+    (measure.trim_search); every gain compared comes from a run of its own.
+    """
+    sweep_of = lambda codes: path.gains(codes, f"sweep_{path.temp}")
+    gain_of = lambda code: path.gain(code, f"gain_{code}_{path.temp}")[0]
+    code, gain, sweep, settled = measure.trim_search(sweep_of, gain_of)
+    return code, gain, {"sweep": sweep, "settled": settled}
 
-    code, gain = measure.trim_search(gain_of)
-    return code, gain, gains
+
+def print_search(found):
+    for c, gain in sorted(found["sweep"].items()):
+        print(f"gain_sweep_code_{c} = {gain:.5f}")
+    for c, gain in sorted(found["settled"].items()):
+        print(f"gain_code_{c} = {gain:.5f}")
 
 
 def main():
@@ -146,18 +203,19 @@ def main():
         code, gain, gains = search(path)
         print(f"trim_code = {code}")
         print(f"gain_trimmed = {gain:.5f}")
-        for c in sorted(gains):
-            print(f"gain_code_{c} = {gains[c]:.5f}")
+        print_search(gains)
 
-        # figures at the trim code, side P
-        _, settle, data = path.gain(code, "figures", probes=list(PROBES))
+        # figures at the trim code, side P, then the carry-over steps
+        inputs = SETTLE + GAIN_INPUTS + CARRY_INPUTS + TRAIL
+        _, values, data = path.run("figures", inputs, code, probes=list(PROBES))
+        settle = path._settled(data, "figures")
         print(f"settle_mv = {settle * 1e3:.5f}")
-        _, differential = residue.conversions(data["time"], data["se"], data["d"],
-                                              data["loadp"] - data["loadn"], session.vdd)
-        print(f"offset_mv = {differential[len(SETTLE) - 1] * 1e3:.4f}")
+        print(f"offset_mv = {values[len(SETTLE) - 1] * 1e3:.4f}")
+        instants, _ = residue.conversions(data["time"], data["se"], data["d"], data["loadp"] - data["loadn"],
+                                          session.vdd)
         ends = residue.edges(data["time"], data["a"], session.vdd / 2)
         starts = residue.edges(data["time"], data["a"], session.vdd / 2, falling=False)
-        end = ends[-1]
+        end = ends[ends > instants[len(SETTLE) + len(GAIN_INPUTS) - 1]][0]
         start = starts[starts < end][-1]
         before = start - 0.3e-9
         at = lambda name, t: float(residue.sample(data["time"], data[PROBES[name]], [t])[0])
@@ -177,9 +235,9 @@ def main():
         print(f"vbp_v = {at('vbp', before):.4f}")
 
         # carry-over: the same input after a -0.5 V and a +0.5 V residue
-        _, low, _ = path.run("carry_low", SETTLE + [-0.125, 0.05], code)
-        _, high, _ = path.run("carry_high", SETTLE + [0.125, 0.05], code)
-        print(f"carry_over_mv = {(high[-1] - low[-1]) * 1e3:.4f}")
+        carry = len(SETTLE) + len(GAIN_INPUTS)
+        low, high = values[carry + 1], values[carry + 3]
+        print(f"carry_over_mv = {(high - low) * 1e3:.4f}")
 
         # a 0.5 ns shorter a: the clock runs 0.5 ns a quarter faster
         short = ResiduePath(session, tclk=residue.CLOCK - 0.5e-9)
