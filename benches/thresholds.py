@@ -30,7 +30,7 @@ CHANGE = 4e-9
 
 # The search plans each stair half a nanosecond before it starts, from the
 # decisions read by then, and gives up after a fixed count of stairs.
-LEAD = 0.5e-9
+PLAN_AHEAD = 0.5e-9
 MAX_STAIRS = 48
 
 # Time steps are capped at 0.2 ns in the ramps. At 0.5 ns one mismatch
@@ -143,7 +143,7 @@ class StairPlan:
 
     def vid(self, time):
         index = len(self.stairs)
-        if self.stop is None and index <= MAX_STAIRS and time >= change_time(index) - LEAD:
+        if self.stop is None and index <= MAX_STAIRS and time >= change_time(index) - PLAN_AHEAD:
             self.plan()
         if self.stop is not None and time >= self.stop:
             self.session.halt()

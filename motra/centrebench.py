@@ -10,7 +10,7 @@ import numpy as np
 from . import measure, residue
 from .ngspice import Session, SimulationError
 from .pampbench import TMAX, ResiduePath
-from .stagebench import CIRCUIT, LEVELS, SETTLE
+from .stagebench import CIRCUIT, LEVELS, SETTLE, initial_conditions
 
 # At a region's centre the ideal residue is zero whatever the gain, so the
 # figure reads the sub-DAC levels and the code each one is driven from.
@@ -30,12 +30,7 @@ def run(session, path, inputs):
         lines += [f".include {session.root / level}" for level in LEVELS]
         lines.append(f".include {session.root / CIRCUIT}")
 
-        vbn, vbp = path.bias_levels()
-        starts = [(f"xstage.{n}", vbn) for n in ("xnp", "xnn", "xpamp.gnp", "xpamp.gnn")]
-        starts += [(f"xstage.{n}", vbp) for n in ("xpp", "xpn", "xpamp.gpp", "xpamp.gpn")]
-        starts += [(f"xstage.xpamp.{n}", session.vdd) for n in ("cdnp", "cdnn")]
-        starts += [(f"xstage.xpamp.{n}", 0.0) for n in ("cdpp", "cdpn")]
-        lines.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in starts))
+        lines.append(initial_conditions(session.vdd, path.bias_levels()))
 
         nodes = ["xstage.se", "d", "loadp", "loadn"] + [f"tq{k}" for k in range(1, 7)]
         vectors = " ".join(f"v({n})" for n in nodes)

@@ -35,6 +35,16 @@ def group_delay(session):
     raise SimulationError("sampler_ac: group_delay_ns not printed")
 
 
+def initial_conditions(vdd, levels):
+    """The .ic line that starts the stage's top plates, gates and Cdeg at their bias."""
+    vbn, vbp = levels
+    starts = [(f"xstage.{n}", vbn) for n in ("xnp", "xnn", "xpamp.gnp", "xpamp.gnn")]
+    starts += [(f"xstage.{n}", vbp) for n in ("xpp", "xpn", "xpamp.gpp", "xpamp.gpn")]
+    starts += [(f"xstage.xpamp.{n}", vdd) for n in ("cdnp", "cdnn")]
+    starts += [(f"xstage.xpamp.{n}", 0.0) for n in ("cdpp", "cdpn")]
+    return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in starts)
+
+
 def record(session, code, first_sample, levels, settle=SETTLE, samples=SAMPLES):
     """Simulates the stage; the sine starts a conversion before the first recorded sample."""
     frequency = CYCLES / SAMPLES / residue.CONVERSION
@@ -51,12 +61,7 @@ def record(session, code, first_sample, levels, settle=SETTLE, samples=SAMPLES):
     stop = first_sample + (settle + samples + 1) * residue.CONVERSION + 4e-9
     nodes = ["xstage.se", "d", "loadp", "loadn"] + [f"tq{k}" for k in range(1, 7)]
     currents = [f"i({name})" for name in SOURCES]
-    vbn, vbp = levels
-    starts = [(f"xstage.{n}", vbn) for n in ("xnp", "xnn", "xpamp.gnp", "xpamp.gnn")]
-    starts += [(f"xstage.{n}", vbp) for n in ("xpp", "xpn", "xpamp.gpp", "xpamp.gpn")]
-    starts += [(f"xstage.xpamp.{n}", session.vdd) for n in ("cdnp", "cdnn")]
-    starts += [(f"xstage.xpamp.{n}", 0.0) for n in ("cdpp", "cdpn")]
-    lines.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in starts))
+    lines.append(initial_conditions(session.vdd, levels))
     vectors = " ".join(f"v({n})" for n in nodes) + " " + " ".join(currents)
     lines += [".option method=trap klu", f".save {vectors}", f".tran 1n {stop:.4e} 0 {TMAX}", ".control", "run",
               f"wrdata stage.txt {vectors}", ".endc"]

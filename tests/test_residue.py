@@ -255,3 +255,15 @@ def test_pwl_resolves_ten_picoseconds_and_a_microvolt():
 def test_pwl_rejects_garbled_points(points):
     with pytest.raises(ValueError):
         r.pwl(points)
+
+
+def test_stage_initial_conditions_put_each_node_at_its_level():
+    from motra.stagebench import initial_conditions
+    line = initial_conditions(1.8, (0.7, 0.25))
+    assert line.startswith(".ic ")
+    fields = dict(item.split("=") for item in line[4:].split())
+    assert fields["v(xstage.xpamp.gnp)"] == "0.7000"
+    assert fields["v(xstage.xpn)"] == "0.2500"
+    assert fields["v(xstage.xpamp.cdnn)"] == "1.8000"
+    assert fields["v(xstage.xpamp.cdpp)"] == "0.0000"
+    assert len(fields) == 12
