@@ -73,6 +73,17 @@ deck at tt). Each bit is now 2^k fingers of the unit, which keeps the unit's
 bin: the gains read 3.36, 3.53, 3.67, 3.70, 4.00 and 4.34 at codes 0, 4, 7, 8,
 16 and 31.
 
+Trim code a conversion late
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The residue path's trim lines followed the input staircase, which steps 3 ns
+after each sample. The units take their charge when the gates are isolated at
+a's rise, a quarter after the sample, so each code reached the conversion
+before its own. The trim bench's last settling conversion at ss_cold was
+therefore amplified at the next code and read 36 mV off the others, and the
+bench failed its settle check. Each code's pair also mixed two codes. The
+trim lines now step one conversion ahead of the inputs.
+
 Gate budget
 ~~~~~~~~~~~
 

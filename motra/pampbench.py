@@ -70,7 +70,11 @@ class ResiduePath:
             if isinstance(code, int):
                 lines.append(f"Vt{bit} t{bit} 0 {s.vdd if code >> bit & 1 else 0}")
             else:
-                levels = [s.vdd if c >> bit & 1 else 0.0 for c in code]
+                # The units take their charge when the gates are isolated at a's
+                # rise, after the input's step, so each code is set one
+                # conversion ahead of its input.
+                ahead = [code[0]] + list(code)
+                levels = [s.vdd if c >> bit & 1 else 0.0 for c in ahead]
                 lines.append(f"Vt{bit} t{bit} 0 {residue.pwl(residue.staircase(self.first_sample, levels, 4 * self.tclk))}")
         for unit in range(1, 7):
             lines.append(f"Vf{unit} f{unit} 0 {s.vdd if unit <= self.fcode else 0}")

@@ -44,3 +44,28 @@ def test_pair_gains_catches_a_swapped_pair_and_a_short_record():
         pb.pair_gains(inputs, [np.nan] + values[1:], pairs)
     with pytest.raises(ValueError):
         pb.code_run([])
+
+
+class _Session:
+    vdd = 1.8
+    params = {"vcm": 0.9}
+
+    def __init__(self, root):
+        self.root = root
+
+
+def _level(line, time):
+    values = [float(v) for v in line[line.index("pwl(") + 4:-1].split()]
+    return float(np.interp(time, values[0::2], values[1::2]))
+
+
+@pytest.mark.parametrize("codes", [[31, 0, 0], [0, 31, 31]])
+def test_trim_code_is_set_before_its_conversions_a(codes, tmp_path):
+    # The units take their charge at a's rise, a quarter after the sample
+    # and after the input's step, so the code must already hold then.
+    path = pb.ResiduePath(_Session(tmp_path))
+    circuit, _ = path._circuit([0.0, 0.1, -0.1], codes)
+    line = next(l for l in circuit.splitlines() if l.startswith("Vt0 "))
+    for k, code in enumerate(codes):
+        a_rise = path.first_sample + k * 4 * path.tclk + path.tclk
+        assert _level(line, a_rise) == pytest.approx(1.8 if code & 1 else 0.0)
