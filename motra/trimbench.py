@@ -7,11 +7,12 @@ import sys
 
 from . import measure, residue
 from .ngspice import Session, SimulationError
-from .pampbench import SETTLE, ResiduePath
+from .pampbench import SETTLE, TRAIL, ResiduePath
 
 CODES = range(32)
 STEP = 0.1
-# Each code takes a conversion to move the bias nodes, then two measured ones.
+# The run settles at the first code, so that code needs no transition of its
+# own. Each code takes a conversion to move the bias nodes, then two measured ones.
 PATTERN = (-STEP, -STEP, STEP)
 
 
@@ -19,8 +20,8 @@ def main():
     try:
         session = Session()
         path = ResiduePath(session)
-        inputs = list(SETTLE) + [v for _ in CODES for v in PATTERN]
-        codes = [CODES[-1]] * len(SETTLE) + [c for c in CODES for _ in PATTERN]
+        inputs = list(SETTLE) + [v for _ in CODES for v in PATTERN] + list(TRAIL)
+        codes = [CODES[0]] * len(SETTLE) + [c for c in CODES for _ in PATTERN] + [CODES[-1]] * len(TRAIL)
         _, values, data = path.run("sweep", inputs, codes)
         settle = path.settle(data, len(SETTLE))
         print(f"settle_mv = {settle * 1e3:.4f}")
