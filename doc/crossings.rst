@@ -10,6 +10,11 @@ which includes the locked limits and adds four corners with the locked
 corners' reference levels (VCM 0.9 V, VCMO 1.2 V, VREFP 1.15 V, VREFN 0.65 V,
 VRDP 1.45 V, VRDN 0.15 V).
 
+The residue-path figures below were taken with 2 pF of Cdeg on the n
+followers and the stronger bias of that design (IBN 17 uA, IBP 32 uA). The
+present design has 6 pF and 13 and 24 uA, and its residue path was not rerun
+at the crossings. The other blocks did not change.
+
 .. list-table::
    :header-rows: 1
 

@@ -659,14 +659,14 @@ benches stay on the schematic core.
 Crossings
 ---------
 
-``make crossings`` (doc/crossings.rst) found two failures of the residue
+``make crossings`` (crossings report) found two failures of the residue
 path. At ff, 85 C, 1.62 V, Cdeg sags 245 mV to 1.38 V while OUT's common mode
 stays near 1.2 V, so the rising n follower ends a with about 0.1 V across it.
 Its gate ratio falls to 2.8 and the gain to 1.65 at best. At ss, -20 C with
 low passives, the bias currents rise, VBP falls to 0.14 V, and the p gates
 reach -0.63 V, where their isolation switches conduct, so the gain is 1.39
-to 1.51. Both come from the shared OUT and stay open with the separate
-outputs. The StrongARM block deck now finds the comparator's threshold
+to 1.51. Both were found with 2 pF of Cdeg on the n followers, and the
+crossings were not rerun with the 6 pF of the present design. The StrongARM block deck now finds the comparator's threshold
 (offset -2.05 to -3.25 mV) before it toggles the input by 1 mV about it, and
 resolves in 0.79 to 1.50 ns at every crossing and locked corner. At ff_hot
 the up and down times differ by 0.37 ns, which is not yet explained.

@@ -55,7 +55,7 @@ been raised. Rows still unmet stand in signoff/pending with their reasons.
 The drawn core is 150.5 x 75.8 um (11,407 um2) and its extraction holds
 1,418 fF of wiring. The redraw cut the fixed capacitance on the gates from
 5.3 to 6.0 fF (n) and 12.2 to 13.4 fF (p) to 1.6 to 4.3 fF, but the trim
-still tops out at 3.45 at tt (doc/design_notes.rst, Drawn core), so the
+still tops out at 3.45 at tt (design notes, section on the drawn core), so the
 stage benches stay on the schematic core.
 
 ![amplifier core layout](doc/pamp_core_layout.png)
