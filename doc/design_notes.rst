@@ -81,8 +81,11 @@ after each sample. The units take their charge when the gates are isolated at
 a's rise, a quarter after the sample, so each code reached the conversion
 before its own. The trim bench's last settling conversion at ss_cold was
 therefore amplified at the next code and read 36 mV off the others, and the
-bench failed its settle check. Each code's pair also mixed two codes. The
-trim lines now step one conversion ahead of the inputs.
+bench failed its settle check. Each code's pair also mixed two codes, which
+read the largest step at tt as 1.15 % where the fixed bench reads 1.22 %. The
+trim lines now step one conversion ahead of the inputs, and the trim bench
+settles at its first code, since its first pair read 3 % high after a run
+settled at code 31.
 
 Gate budget
 ~~~~~~~~~~~
@@ -182,7 +185,7 @@ and 31 (gain at an input of +-0.1 V):
      - 4.24, 4.59, 4.43
      - 1.20 to 1.31 V
    * - 5. 6 pF of Cdeg on the n followers, IBN 13 uA, IBP 24 uA
-     - 3.81, 4.29, 4.48
+     - 3.70, 4.29, 4.49 (trim bench in the whole run)
      -
 
 With the stronger bias the gain stops rising with the code: the n follower
@@ -193,19 +196,46 @@ the n follower saturated at the top of the swing (Cdeg and its supply switch)
 and to balance the n and p units so the common mode holds over the codes.
 
 Attempt 5 is the design as built. The 6 pF Cdeg keeps the rising n follower
-out of triode, and the weaker bias brings code 0 back under 4.00. The trim
-bench at tt (schematic, one run of the trim bench alone) gives 3.995 at code
-7, a largest step of 1.15 % and a range that passes 4.00 by 4.7 % on its
-short side, so the three trim rows hold at tt. The gain dips by 1.1 % from
-code 0 to code 1, and by up to 0.5 % above code 25. The compression at an input
-of 0.1 V against 0.025 V fell from 4.0 % to 0.6 % at code 0 (residue-path
-runs at tt, scratch decks). The corners still lie outside the trim's reach.
-At ff_hot the gain is 4.48 at code 0 and 4.62 at code 31, and at ss_cold it
-reaches only 3.70 at code 31 (same scratch runs, chord gain at +-0.1 V). The
-corner spread is now about 3.1 to 4.6, against a trim range of about 20 %.
-At tt the thd bench gives 50.3 dB at trim code 7 (38.7 dB before), and the
-stage bench gives a residue error of 0.78 % FS (1.55 % before) with 0.71 mW
-(each bench run alone at tt, schematic).
+out of triode, and the weaker bias brings code 0 under 4.00 at tt. The
+compression at an input of 0.1 V against 0.025 V fell from 4.0 % to 0.6 % at
+code 0 (residue-path runs at tt, scratch decks). The whole run of ``make
+check`` in a clean clone after the trim-line fix below gives, on the
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code found, its gain (trim bench)
+     - 7, 3.991
+     - 31, 3.729
+     - 0, 4.475
+   * - Largest step (limit 1.5 %)
+     - 1.22 %
+     - 2.79 %
+     - 1.10 %
+   * - Range margin (limit 0 %)
+     - 7.45 %
+     - -6.76 %
+     - -11.88 %
+   * - THD at 0.8 Vppd (limit 42 dB)
+     - 50.3 dB
+     - 32.2 dB
+     - 52.2 dB
+   * - Stage residue error (limit 2 % FS)
+     - 0.78 %
+     - 6.92 %
+     - 6.09 %
+
+So the trim rows and THD hold at tt, and the corners still lie outside the
+trim's reach. At ss_cold the trim spans 2.34 to 3.73, and at ff_hot only
+4.48 to 4.80, so the gain over the corners and codes runs from 2.3 to
+4.8. No trim of this kind covers that spread while it keeps its steps under
+1.5 %. The plan's other bias, a servo from a master copy of the pair that
+holds the gain to a capacitor ratio, was not attempted.
 
 Bias
 ----

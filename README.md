@@ -32,31 +32,33 @@ signoff/pending; only SIGNOFF PASS is signed off.
 | Row (limit) | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|
 | Whole stage, code error (1 LSB) | 1 LSB | 1 LSB | 1 LSB | schematic, stage bench (a) |
-| Whole stage, residue error (2 % FS) | 1.55 % | 12.6 % (code 31) | 11.0 % (code 30) | schematic, stage bench (a) |
-| Power (1.2 mW at tt) | 0.74 mW | 0.62 mW | 0.99 mW | schematic, stage bench, every supply and reference source (a) |
-| Gain at the trim code found (3.94 to 4.06) | 4.03 (code 0) | 3.17 (code 31) | 3.08 (code 30) | schematic, the stage bench's search (a) |
-| Largest trim step (1.5 %) | 1.99 % | | 3.11 % | schematic, trim bench (b) |
-| Trim range margin (0 % or more) | -9.4 % | | -25.5 % | schematic, trim bench (b) |
-| Gain over -20 to 85 C at the 27 C code (4 %) | 9.5 % (4.09, 4.03, 3.62) | | | schematic, tempco bench (b) |
-| THD at 0.8 Vppd, mid-scale code (42 dB) | 38.7 dB | 31.5 dB | 32.2 dB | schematic, thd bench (a) |
-| Test-mode gain against direct gain (1 %) | 1.12 % | 2.49 % | 1.65 % | schematic, testmode bench (a) |
-| Input-referred noise at 85 C (300 uVrms) | 259 uVrms | 232 uVrms | 262 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 (a) |
+| Whole stage, residue error (2 % FS) | 0.78 % | 6.92 % (code 31) | 6.09 % (code 0) | schematic, stage bench (a) |
+| Whole stage, residue at the code regions' centres (2 % FS, project row) | 0.085 % | 0.070 % | 0.101 % | schematic, centres bench, trim code 16 (a) |
+| Power (1.2 mW at tt) | 0.71 mW | 0.60 mW | 0.93 mW | schematic, stage bench, every supply and reference source (a) |
+| Gain at the trim code found (3.94 to 4.06) | 3.991 (code 7) | 3.729 (code 31) | 4.475 (code 0) | schematic, trim bench (a) |
+| Largest trim step (1.5 %) | 1.22 % | 2.79 % | 1.10 % | schematic, trim bench (a) |
+| Trim range margin (0 % or more) | 7.45 % | -6.76 % | -11.88 % | schematic, trim bench (a) |
+| Gain over -20 to 85 C at the 27 C code (4 %) | 4.64 % (3.98, 4.00, 3.81) | | | schematic, tempco bench (a) |
+| THD at 0.8 Vppd, mid-scale code (42 dB) | 50.3 dB | 32.2 dB | 52.2 dB | schematic, thd bench (a) |
+| Test-mode gain against direct gain (1 %) | 0.21 % | 2.20 % | 1.80 % | schematic, testmode bench (a) |
+| Input-referred noise at 85 C (300 uVrms) | 256 uVrms | 240 uVrms | 257 uVrms | estimate from .noise and kT/C, schematic, noise bench at code 16 (a) |
 | Threshold yield at ss_cold (39 of 40) | | 40 of 40, worst 28.5 mV | | schematic, thresholds bench, 40 fixed-seed samples (a) |
-| Amplifier gain at tt, code 0 | 4.03 schematic, 2.45 extracted | | | one residue-path run each |
-| Drawn configuration's pamp bench (3.94 to 4.06) | 3.45 (code 31) | 2.25 (code 31, first floorplan) | 3.51 (code 31, first floorplan) | extracted core with the other cells' schematics, `signoff sim` of signoff/motra_pamp.toml at tt after the redraw, stand-alone runs before it |
-| Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | `signoff run signoff/motra_pamp.toml --only drawn` after the redraw |
+| Drawn configuration's pamp bench (3.94 to 4.06) | 3.31 (code 31) | 2.62 (code 31) | 3.65 (code 31) | extracted core with the other cells' schematics, signoff/motra_pamp.toml (a) |
+| Drawn core: DRC, LVS | 0 errors, match (118 devices, 37 ports) | | | signoff/motra_pamp.toml (a) |
 
-(a) One whole run of `make check` in a clean clone, with the comparators'
-latch delayed behind the sampler's top-plate switches. (b) The whole run
-before it; in the last one the trim and tempco benches ran past their
-time-outs on a machine loaded by other runs, and their time-outs have since
-been raised. Rows still unmet stand in signoff/pending with their reasons.
+(a) One whole run of `.ci/run` (`make check`) in a clean clone with an empty
+HOME, after the change to 6 pF of Cdeg on the n followers and the trim-line
+fix. Both configurations ended in SIGNOFF OPEN, and both planted faults were
+caught (the crossed sub-DAC line by the centres row at 49 % FS in an
+earlier stand-alone run, the missing MOSCAP finger by LVS). Rows still unmet
+stand in signoff/pending with their reasons.
 
-The drawn core is 150.5 x 75.8 um (11,407 um2) and its extraction holds
-1,418 fF of wiring. The redraw cut the fixed capacitance on the gates from
-5.3 to 6.0 fF (n) and 12.2 to 13.4 fF (p) to 1.6 to 4.3 fF, but the trim
-still tops out at 3.45 at tt (design notes, section on the drawn core), so the
-stage benches stay on the schematic core.
+The drawn core is 180.1 x 99.0 um (17,825 um2), most of it the four Cdeg
+capacitors. Before the Cdeg change its extraction held 1,418 fF of wiring.
+The redraw of the gate wiring cut the fixed capacitance on the gates from 5.3
+to 6.0 fF (n) and 12.2 to 13.4 fF (p) to 1.6 to 4.3 fF, but the trim still
+tops out at 3.31 at tt in run (a) (design notes, section on the drawn core),
+so the stage benches stay on the schematic core.
 
 ![amplifier core layout](doc/pamp_core_layout.png)
 
@@ -86,38 +88,28 @@ pending list. The SKY130 kit is read from $PDK_ROOT.
 
 ## CPU time
 
-The trim search takes a two-conversion run that puts the inputs in step with
-the clock, one sweep run of 29 residue-path conversions, then a run of 13 for
-each code it compares (design notes, section Trim search in fewer runs). At
-tt that is 3 runs and 44 conversions, against 6 runs and 72 conversions for
-the binary search it replaced, which took 7 runs (84 conversions) at some
-corners. Times marked "whole run" come from run (a)
-above, before the search changed, with the benches sharing 8 cores. The
-stand-alone runs are `signoff sim` at tt on the schematic, on a machine
-shared with other work, so their times vary by up to 40 % from run to run.
+Each figure is the bench's own cpu_s at tt in run (a), with the benches of
+both configurations sharing 8 cores. The whole run took 52 minutes of wall
+time and 315 minutes of CPU: 47 minutes for the motra spec check, then 5 for
+its planted fault, which reruns the centres row at each corner.
 
 | Bench | CPU time at tt | What it runs |
 |---|---|---|
-| stage | 25 min, stand-alone (about 24 min, whole run) | trim search, then 110 conversions of the whole stage |
-| trim | 10 min, stand-alone (12 min, whole run) | one residue-path run of 106 conversions, 3 a code |
-| thd | 17 min, whole run | trim search, then 74 conversions |
-| tempco | 10 min, stand-alone (14 min, whole run) | trim search at 27 C, whose gain at the code it keeps, then the gain at -20 and 85 C: 74 conversions (68 in the stand-alone run, which had no alignment runs yet) |
-| testmode | 11.9 min, stand-alone (13 min, whole run) | trim search, then 42 forced-code conversions in two runs |
-| thresholds | about 1.4 min a sample at ss_cold, 40 samples (85 s mean over samples 1 to 3, against 168 s for the three-pass ramps) | one ramp of 16 to 24 stairs, each chosen from the decisions already read, that stops once the worst threshold error is fixed to 2 mV, and a 19-conversion sub-DAC deck |
-| noise | about 2 min | one residue-path run and two .noise runs |
-| pamp | 9.3 min, stand-alone (12.9 and 17.7 min in two stand-alone runs with the binary search) | trim search, then one run for the figures and both carry-over steps and one with a shorter a: 76 conversions in 6 runs, against 120 in 10 |
+| stage | 28 min | trim search, then 110 conversions of the whole stage |
+| trim | 11 min | one residue-path run of 107 conversions, 3 a code |
+| thd | 20 min | trim search, then 74 conversions |
+| tempco | 16 min | trim search at 27 C, whose gain at the code it keeps, then the gain at -20 and 85 C |
+| testmode | 14 min | trim search, then 42 forced-code conversions in two runs |
+| thresholds | 72 s a sample at ss_cold (mean of 40) | one ramp of 16 to 24 stairs, each chosen from the decisions already read, and a 20-conversion sub-DAC deck |
+| noise | 1.3 min | one residue-path run and two .noise runs |
+| centres | 2.8 min | 17 conversions of the whole stage |
+| pamp (drawn configuration) | 15 min | trim search, then one run for the figures and both carry-over steps and one with a shorter a |
 
-A residue-path conversion costs about 6 s and a whole-stage conversion about
-8 s, against the 1.5 s and 3 s planned. Most steps sit at the 50 ps cap that
-times the clock edges, and the clock generator's own share is about 30 %
-(design notes, section Simulation). The stage bench alone at tt took 22 min
-of CPU (1,346 s of it in ngspice). The thresholds figures come from `signoff sim` of the thresholds bench
-alone at ss_cold, samples 1 to 3, on the schematic, with two runs side by
-side on a loaded machine. The sub-DAC deck is now about half of each
-sample's CPU time. Sample 1's worst threshold error reads 14.5 mV where the
-three-pass ramps read 16.5 mV, because comparator 1 decides differently at
--328 mV after a distant input than after a 2 mV step. A whole `make check` took about 54
-minutes on 8 cores before the planted stage fault was added, which reruns
-the stage bench at tt. The last whole run took 96 minutes on a machine
-shared with other runs, of which the motra spec check took 70 and the
-planted stage fault 25.
+The trim search takes a two-conversion run that puts the inputs in step with
+the clock, one sweep run of 29 residue-path conversions, then a run of 13 for
+each code it compares (design notes, section Trim search in fewer runs). It
+is repeated by every bench that needs the corner's trim code, since benches
+share no results. A residue-path conversion costs about 6 s and a
+whole-stage conversion about 8 s, against the 1.5 s and 3 s planned. Most
+steps sit at the 50 ps cap that times the clock edges, and the clock
+generator's own share is about 30 % (design notes, section Simulation).
