@@ -91,8 +91,8 @@ exist yet.
      - drawn configuration (DRC, LVS, extraction); the stage benches' move to the extracted core is open
    * - F6: CPU of the residue path
      - serious
-     - KLU, 50 ps step cap, shorter benches
-     - README CPU table; targets missed
+     - KLU, 50 ps step cap, a trim search of one sweep and settled neighbours, a thresholds ramp planned as it runs
+     - README CPU table: about 6 s a residue-path conversion and 8 s a stage conversion, and 52 minutes for the whole CI on 8 cores; targets missed
    * - F11: trim code found without the sampler's switches
      - moderate
      - the pamp deck holds the sampler and sub-DAC
@@ -128,7 +128,7 @@ exist yet.
    * - F20, F26, F35: bias over temperature
      - serious
      - replicas on a self-biased PTAT cell with a start-up
-     - tempco bench; benches/bias_block.sp; start-up and stability rows not in the limits
+     - tempco bench: 4.64 % at tt in the whole run, three designs recorded in the design notes; benches/bias_block.sp; start-up and stability rows not in the limits
    * - F22, F29: sub-DAC settling after a late decision
      - serious
      - reference switches of the first cut

@@ -100,7 +100,7 @@ its planted fault, which reruns the centres row at each corner.
 | thd | 20 min | trim search, then 74 conversions |
 | tempco | 16 min | trim search at 27 C, whose gain at the code it keeps, then the gain at -20 and 85 C |
 | testmode | 14 min | trim search, then 42 forced-code conversions in two runs |
-| thresholds | 72 s a sample at ss_cold (mean of 40) | one ramp of 16 to 24 stairs, each chosen from the decisions already read, and a 20-conversion sub-DAC deck |
+| thresholds | 72 s a sample at ss_cold (mean of 40) | one ramp of 16 to 24 stairs, each chosen from the decisions already read, and a 19-conversion sub-DAC deck |
 | noise | 1.3 min | one residue-path run and two .noise runs |
 | centres | 2.8 min | 17 conversions of the whole stage |
 | pamp (drawn configuration) | 15 min | trim search, then one run for the figures and both carry-over steps and one with a shorter a |
