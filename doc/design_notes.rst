@@ -844,8 +844,12 @@ neighbours measured after a code change (stand-alone pamp bench run), code
 2.837 in a run of its own (0.9 %, as much as a trim step), and the sweep's
 code 12 read 3.8 % high.
 
-So the search (measure.trim_search) uses one sweep run only to steer, and
-compares only gains measured in runs of their own. The sweep run settles at
+These readings were taken before the trim lines were set a conversion ahead
+(section Trim code a conversion late), so the second conversion of every
+pair still ran at the next code, and part of the misses above come from that.
+They were not repeated after the fix. So the search (measure.trim_search)
+uses one sweep run only to steer, and compares only gains measured in runs of
+their own. The sweep run settles at
 code 0 and takes one pair at each of codes 0, 4, 8, ..., 28 and 31. The
 search starts at the code nearest 4.00 on the swept curve, measures it and
 its two neighbours in runs of their own, moves to a neighbour that comes
@@ -858,9 +862,11 @@ the search keeps to the codes from 0 up to that turn. Because the swept
 gains wander by about 0.5 % from code to code, the curve takes a direction,
 or turns, only where it moves 1 % from its last extreme. The ss_cold sweep
 dips by 0.07 % from code 12 to code 16, which a plain sign test took for the
-turn. At tt the curve rises to code 8 and then falls through 4.00 near code
-20 (3.994 in the trim bench), and the search returns code 0 as the binary
-search did. The trim bench still picks the closest of all 32 codes, code 20
+turn. With the 2 pF Cdeg of the design before, the curve at tt rose to code 8 and
+then fell through 4.00 near code 20 (3.994 in the trim bench), and the search
+returned code 0 as the binary search did. With the present 6 pF the curve at
+tt rises over every code, and the search and the trim bench both pick code 7
+(whole run). The trim bench still picks the closest of all 32 codes, code 20
 at tt. The binary search assumed a rising gain, while the new one follows
 the first stretch in either direction. Where the gain falls from code 0 it
 therefore no longer runs to the top codes, though no corner with such a
