@@ -866,8 +866,7 @@ turn. With the 2 pF Cdeg of the design before, the curve at tt rose to code 8 an
 then fell through 4.00 near code 20 (3.994 in the trim bench), and the search
 returned code 0 as the binary search did. With the present 6 pF the curve at
 tt rises over every code, and the search and the trim bench both pick code 7
-(whole run). The trim bench still picks the closest of all 32 codes, code 20
-at tt. The binary search assumed a rising gain, while the new one follows
+(whole run). The trim bench still picks the closest of all 32 codes. The binary search assumed a rising gain, while the new one follows
 the first stretch in either direction. Where the gain falls from code 0 it
 therefore no longer runs to the top codes, though no corner with such a
 curve has been run with it yet.
