@@ -865,8 +865,9 @@ dips by 0.07 % from code 12 to code 16, which a plain sign test took for the
 turn. With the 2 pF Cdeg of the design before, the curve at tt rose to code 8 and
 then fell through 4.00 near code 20 (3.994 in the trim bench), and the search
 returned code 0 as the binary search did. With the present 6 pF the curve at
-tt rises over every code, and the search and the trim bench both pick code 7
-(whole run). The trim bench still picks the closest of all 32 codes. The binary search assumed a rising gain, while the new one follows
+tt rises up to code 26 and dips by at most 0.4 % above it, and the search and
+the trim bench both pick code 7 (whole run). At ff_hot it falls by up to
+1.1 % a code above code 14. The trim bench still picks the closest of all 32 codes. The binary search assumed a rising gain, while the new one follows
 the first stretch in either direction. Where the gain falls from code 0 it
 therefore no longer runs to the top codes, though no corner with such a
 curve has been run with it yet.
