@@ -49,11 +49,8 @@ def run(session, path, inputs):
 
         # The quarter counter has no reset: conversion k must hold input k,
         # or the inputs are retimed once to the first sample.
-        try:
-            held = np.array([residue.held_value(points, t) for t in instants[:len(inputs)]])
-        except ValueError:
-            held = None
-        if held is None or not np.allclose(held, inputs, rtol=0, atol=1e-9):
+        held = residue.held_inputs(points, instants, inputs)
+        if held is None:
             path.first_sample = float(instants[0])
             continue
 

@@ -110,11 +110,8 @@ class ResiduePath:
             # sample comes after the first input step. Conversion k must hold
             # input k; otherwise the inputs are retimed once to the first
             # sample, and later runs of this path start in step.
-            try:
-                held = np.array([residue.held_value(points, t) for t in instants[:len(inputs)]])
-            except ValueError:
-                held = None
-            if held is None or not np.allclose(held, inputs, rtol=0, atol=1e-9):
+            held = residue.held_inputs(points, instants, inputs)
+            if held is None:
                 self.first_sample = float(instants[0])
                 continue
             self.in_step = True

@@ -95,6 +95,17 @@ def held_value(points, instant):
     return float(np.interp(instant, times, values))
 
 
+def held_inputs(points, instants, inputs):
+    """The input each of the first len(INPUTS) conversions holds, or None if they are out of step."""
+    inputs = _vector("inputs", inputs)
+    instants = _vector("instants", instants, minimum=inputs.size)
+    try:
+        held = np.array([held_value(points, t) for t in instants[:inputs.size]])
+    except ValueError:
+        return None
+    return held if np.allclose(held, inputs, rtol=0, atol=1e-9) else None
+
+
 def pwl(points):
     if points is None or len(points) == 0:
         raise ValueError("pwl: no points")

@@ -267,3 +267,21 @@ def test_stage_initial_conditions_put_each_node_at_its_level():
     assert fields["v(xstage.xpamp.cdnn)"] == "1.8000"
     assert fields["v(xstage.xpamp.cdpp)"] == "0.0000"
     assert len(fields) == 12
+
+
+def test_held_inputs_in_step_and_out_of_step():
+    from motra import residue
+    import numpy as np
+    import pytest
+    inputs = [0.0, 0.1, -0.1]
+    points = residue.staircase(12.5e-9, inputs)
+    instants = 12.5e-9 + 25e-9 * np.arange(4)
+    assert residue.held_inputs(points, instants, inputs) == pytest.approx(inputs)
+    # a first sample one conversion late holds each conversion's next input
+    assert residue.held_inputs(points, instants + 25e-9, inputs) is None
+    # a sample within 2 ns of a step is no held value
+    assert residue.held_inputs(points, instants + 3e-9, inputs) is None
+    with pytest.raises(ValueError):
+        residue.held_inputs(points, instants[:2], inputs)
+    with pytest.raises(ValueError):
+        residue.held_inputs(points, instants, "garbled")
