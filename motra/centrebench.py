@@ -66,6 +66,9 @@ def main():
     try:
         session = Session()
         path = ResiduePath(session)
+        # A short residue-path run finds the first sample, so the stage is
+        # not simulated twice where the counter starts late.
+        path.align()
         inputs = [0.0] * SETTLE + CENTRES
         held, residues, codes, data = run(session, path, inputs)
 

@@ -81,10 +81,15 @@ class ResiduePath:
         lines.append(f".include {s.root / CIRCUIT}")
         return "\n".join(lines), points
 
+    def align(self):
+        """Puts the path's inputs in step with the clock by a short run, once."""
+        if not self.in_step:
+            self.run(f"align_{self.fcode}_{self.temp}", ALIGN_INPUTS, 0)
+
     def run(self, name, inputs, code, probes=()):
         """Residues for INPUTS at trim CODE (one, or one a conversion), with the held inputs."""
-        if not self.in_step and len(inputs) > len(ALIGN_INPUTS):
-            self.run(f"align_{self.fcode}_{self.temp}", ALIGN_INPUTS, 0)
+        if len(inputs) > len(ALIGN_INPUTS):
+            self.align()
         for attempt in range(2):
             vbn, vbp = self.bias_levels()
             circuit, points = self._circuit(inputs, code)
