@@ -149,3 +149,7 @@ exist yet.
      - serious
      - VBN and VBP from the replicas, bounded by the overlap current
      - pamp bench
+   * - The stage's tt residue read as the chip's, and OUT's load named nowhere
+     - moderate
+     - README and pending list say the drawn core fails the residue row at every corner, and name the 0.4 pF switched load
+     - README, Results
