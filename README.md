@@ -39,7 +39,7 @@ signoff/pending; only SIGNOFF PASS is signed off.
 | Row (limit) | tt | ss_cold | ff_hot | Source and run |
 |---|---|---|---|---|
 | Whole stage, code error (1 LSB) | 1 LSB | 1 LSB | 1 LSB | schematic, stage bench (a) |
-| Whole stage, residue error (2 % FS) | 0.78 % on the schematic core; fails with the drawn core | 6.92 % (code 31) | 6.09 % (code 0) | schematic, stage bench (a) |
+| Whole stage, residue error (2 % FS) | 0.78 % on the schematic core; fails with the drawn core (by hand, below the table) | 6.92 % (code 31) | 6.09 % (code 0) | schematic, stage bench (a) |
 | Whole stage, residue at the code regions' centres (2 % FS, project row) | 0.085 % | 0.070 % | 0.101 % | schematic, centres bench, trim code 16 (a) |
 | Power (1.2 mW at tt) | 0.71 mW | 0.60 mW | 0.93 mW | schematic, stage bench, every supply and reference source (a) |
 | Gain at the trim code found (3.94 to 4.06) | 3.991 (code 7) | 3.729 (code 31) | 4.475 (code 0) | schematic, trim bench (a) |
@@ -67,8 +67,8 @@ to 6.0 fF (n) and 12.2 to 13.4 fF (p) to 1.6 to 4.3 fF, but the trim still
 tops out at 3.31 at tt in run (a) (design notes, section on the drawn core),
 so the stage benches stay on the schematic core. With the drawn core the
 whole stage fails its residue row at every corner, tt included: a gain of
-3.31 in place of 4.00 leaves up to (4.00 - 3.31) x 0.125 V = 86 mV, 8.6 % FS, at
-the outer ends of the end code regions (by hand from run (a)'s figure; run
+3.31 in place of 4.00 alone leaves (4.00 - 3.31) x 0.125 V = 86 mV, 8.6 % FS,
+at the outer ends of the end code regions (by hand from run (a)'s figure; run
 (a) did not simulate the whole stage with the drawn core).
 
 ![amplifier core layout](doc/pamp_core_layout.png)
